@@ -1,0 +1,56 @@
+* dc bench body: the whole channel, gain 1, from RSTN release. benches/dc.py
+* writes the title, signoff's header and netlist and a line `.param vin=...`
+* before this body, one deck for each input.
+*
+* Sources, each through a real source impedance with real edges:
+*   supplies {vdd} (ideal: the bench's regulated rails), through 1 ohm
+*   INP = vin through 100 ohm (shunt Kelvin lead and filter), INN = 0 V
+*     through 100 ohm
+*   VREFP 1.1 V, VREFN 0.7 V, VCM 0.9 V: each through 100 ohm with 100 pF
+*     of decoupling at the pin (the bench's reference buffer)
+*   CLK 512 kHz, 2 ns edges, through 50 ohm; RSTN low until 2.25 periods,
+*     then high (a mid-phase release); G = 00 (gain 1); TRIM = 128; SHORT = 0
+.include $ROOT/design/pgia.spice
+.include $ROOT/design/heitrim.spice
+
+VDDA VDDAS 0 {vdd}
+RDDA VDDAS VDDA 1
+VDDD VDDDS 0 {vdd}
+RDDD VDDDS VDDD 1
+VINP INPS 0 {vin}
+RINP INPS INP 100
+VINN INNS 0 0
+RINN INNS INN 100
+VRP VRPS 0 1.1
+RRP VRPS VREFP 100
+CRP VREFP 0 100p
+VRN VRNS 0 0.7
+RRN VRNS VREFN 100
+CRN VREFN 0 100p
+VCMS VCMSS 0 0.9
+RCM VCMSS VCM 100
+CCM VCM 0 100p
+VCK CKS 0 PULSE(0 {vdd} 100n 2n 2n 974.5625n 1953.125n)
+RCK CKS CLK 50
+* release at 101 ns + 2.25 periods = 4495.3 ns
+VRS RSTS 0 PWL(0 0 4494.3n 0 4496.3n {vdd})
+RRS RSTS RSTN 50
+VLO LO 0 0
+VHI HI 0 {vdd}
+XDUT VDDA 0 VDDD 0 INP INN VREFP VREFN VCM CLK RSTN LO LO
++ HI LO LO LO LO LO LO LO LO BS D1 D0 heitrim
+* output loads: a logic input each (10 fF)
+CBS BS 0 10f
+CD1 D1 0 10f
+CD0 D0 0 10f
+
+.control
+save bs d0 d1 xdut.out xdut.x2p xdut.x2n
+* 20 ns largest step: the step still shrinks at every edge; 5 ns doubled the
+* run time (24 us of the whole channel: 61 s against 33 s, tt) and the
+* comparator sees the second integrator's swing, not microvolts
+tran 20n 446u
+wrdata dc_bits.txt v(bs) v(d0) v(d1)
+wrdata dc_analog.txt v(xdut.out) v(xdut.x2p) v(xdut.x2n)
+.endc
+.end

@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# stability bench (command): the loop gain of every feedback loop of the
+# channel in its working configuration, by Tian's probe, one deck body a
+# block under benches/stability/ (bias: V-to-I and beta multiplier; pgia:
+# A1/A2 differential and common-mode loops at each gain, A3; integ: the
+# OTAs' differential loops and the SC CMFB loops). Each body prints, for
+# each loop, a note line naming it, then pm_deg and gm_db; signoff holds
+# every printed value to the locked rows phase_margin and gain_margin.
+# A body that fails fails the bench: nothing is skipped.
+set -euo pipefail
+shopt -s nullglob
+bodies=(benches/stability/*.sp)
+[ ${#bodies[@]} -gt 0 ] || { echo "stability: no deck bodies under benches/stability" >&2; exit 2; }
+# bias's loops sit inside the block: split two nets of the block's own
+# netlist at MOS gates (FB at MA's gate, nb at MN2's gate) into bias_loops
+: "${SIGNOFF_DIR:?SIGNOFF_DIR is not set: run under signoff}"
+sed -e 's/^\.subckt bias \(.*\)$/.subckt bias_loops \1 FB FBG NB NBG/' \
+    -e 's/^XMA da FB tail /XMA da FBG tail /' \
+    -e 's/^XMN2 nx nb nr /XMN2 nx NBG nr /' \
+    -e 's/^\.ends bias$/.ends bias_loops/' design/bias.spice > "$SIGNOFF_DIR/bias_loops.spice"
+for pat in '^\.subckt bias_loops .* FB FBG NB NBG$' '^XMA da FBG tail ' '^XMN2 nx NBG nr ' '^\.ends bias_loops$'; do
+  grep -q "$pat" "$SIGNOFF_DIR/bias_loops.spice" || { echo "stability: bias.spice no longer has the loop nets the split expects ($pat)" >&2; exit 2; }
+done
+for b in "${bodies[@]}"; do
+  echo "note: stability body $(basename "$b" .sp)"
+  bash benches/run_deck.sh "$b" "stab_$(basename "$b" .sp)"
+done

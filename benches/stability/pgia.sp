@@ -1,0 +1,240 @@
+* stability/pgia: loop gain (Tian's double injection, voltage then current)
+* of every loop of pgia in its working configuration:
+*   A1/A2 common mode and differential mode at gains 1, 8, 64, both loops
+*   broken together at the op-amp outputs (probes excited in the same sign for
+*   CM, opposite for DM; by symmetry probe 1 then reads that mode's loop);
+*   A3's loop (2 pF kit MIM behind 300 ohm at OUT), at gain 1.
+* Body for benches/run_deck.sh (cell opamp2s from signoff).
+* For each loop: "note: loop NAME", then pm_deg and gm_db. Where the phase
+* never reaches -180 deg up to 10 GHz, gm_db is the attenuation at the
+* frequency of the most negative phase, and a note line says so.
+* Loop gain T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(a)/v(b), Ti = i_a/i_b,
+* with a the op-amp output (driving side) and b the network side of the probe
+* (checked on a circuit of known loop gain, T = 5 and a pole, before use).
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VLP lsp_s 0 dc 0.7
+VLN lsn_s 0 dc 0.7
+RLP lsp_s lsp 2k
+RLN lsn_s lsn 2k
+VCMS vcm_s 0 dc 0.9
+RCM vcm_s vcm 100
+IB1 vdd ib1 10u
+IB2 vdd ib2 10u
+IB3 vdd ib3 10u
+VS1 s1_s 0 dc 0
+VS8 s8_s 0 dc 0
+VS64 s64_s 0 dc 0
+VS1B s1b_s 0 dc 0
+VS8B s8b_s 0 dc 0
+VS64B s64b_s 0 dc 0
+RS1 s1_s s1 1k
+RS8 s8_s s8 1k
+RS64 s64_s s64 1k
+RS1B s1b_s s1b 1k
+RS8B s8b_s s8b 1k
+RS64B s64b_s s64b 1k
+
+* ==== COPY of pgia's loops (design/pgia.spice), same devices and sizes; ====
+* ==== only the probes are added, at the three op-amp outputs.            ====
+XA1 lsp inn1 o1a ib1 vdd vss opamp2s
+VPR1 o1 o1a dc 0 ac 0
+IPR1 0 o1a dc 0 ac 0
+XA2 lsn inn2 o2a ib2 vdd vss opamp2s
+VPR2 o2 o2a dc 0 ac 0
+IPR2 0 o2a dc 0 ac 0
+XRA1 o1 t8p vss sky130_fd_pr__res_high_po w=5.73 l=61.9
+XRB1 t8p t64p vss sky130_fd_pr__res_high_po w=5.73 l=6.59
+XRM t64p t64n vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+XRB2 t64n t8n vss sky130_fd_pr__res_high_po w=5.73 l=6.59
+XRA2 t8n o2 vss sky130_fd_pr__res_high_po w=5.73 l=61.9
+XS1N1 o1 s1 inn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS1P1 o1 s1b inn1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS8N1 t8p s8 inn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS8P1 t8p s8b inn1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS64N1 t64p s64 inn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS64P1 t64p s64b inn1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS1N2 o2 s1 inn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS1P2 o2 s1b inn2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS8N2 t8n s8 inn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS8P2 t8n s8b inn2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS64N2 t64n s64 inn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS64P2 t64n s64b inn2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCF1A o1 inn1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCF1B o1 inn1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCF2A o2 inn2 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCF2B o2 inn2 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XR3A o1 p3 vss sky130_fd_pr__res_high_po w=1.41 l=87.5
+XR3B p3 vcm vss sky130_fd_pr__res_high_po w=1.41 l=87.5
+XR3C o2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=87.5
+XR3D n3 out vss sky130_fd_pr__res_high_po w=1.41 l=87.5
+XCF3 n3 out sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCF4 p3 vcm sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XA3 p3 n3 outa ib3 vdd vss opamp2s
+VPR3 out outa dc 0 ac 0
+IPR3 0 outa dc 0 ac 0
+* ==== end of the copy ====
+
+* A3's load: the modulator's sampling switch and capacitor
+RL out ol 300
+XCL ol vcm sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+.control
+set wr_singlescale
+save v(vdd) v(o1a) v(o1) vpr1#branch v(outa) v(out) vpr3#branch
+op
+let vd = v(vdd)
+set vdv = "$&vd"
+* cases: gain (1, 8, 64) x mode (cm, dm), then A3 at gain 1
+* cases by number (the control language compares numbers, not words):
+* 1 g1cm, 2 g1dm, 3 g8cm, 4 g8dm, 5 g64cm, 6 g64dm, 7 a3
+foreach icase 1 2 3 4 5 6 7
+  if $icase = 1
+    set case = g1cm
+  end
+  if $icase = 2
+    set case = g1dm
+  end
+  if $icase = 3
+    set case = g8cm
+  end
+  if $icase = 4
+    set case = g8dm
+  end
+  if $icase = 5
+    set case = g64cm
+  end
+  if $icase = 6
+    set case = g64dm
+  end
+  if $icase = 7
+    set case = a3
+  end
+  * ---- gain select (one-hot, complements) ----
+  alter vs1 dc = 0
+  alter vs8 dc = 0
+  alter vs64 dc = 0
+  alter vs1b dc = $vdv
+  alter vs8b dc = $vdv
+  alter vs64b dc = $vdv
+  if ( $icase = 1 ) or ( $icase = 2 ) or ( $icase = 7 )
+    alter vs1 dc = $vdv
+    alter vs1b dc = 0
+  end
+  if ( $icase = 3 ) or ( $icase = 4 )
+    alter vs8 dc = $vdv
+    alter vs8b dc = 0
+  end
+  if ( $icase = 5 ) or ( $icase = 6 )
+    alter vs64 dc = $vdv
+    alter vs64b dc = 0
+  end
+  * ---- probe signs: probe 2 with probe 1 (cm) or against it (dm) ----
+  set ph2 = 0
+  if ( $icase = 2 ) or ( $icase = 4 ) or ( $icase = 6 )
+    set ph2 = 180
+  end
+  * ---- run 1: voltage injection ----
+  alter @ipr1[acmag] = 0
+  alter @ipr2[acmag] = 0
+  alter @ipr3[acmag] = 0
+  if $icase = 7
+    alter @vpr1[acmag] = 0
+    alter @vpr2[acmag] = 0
+    alter @vpr3[acmag] = 1
+  else
+    alter @vpr1[acmag] = 1
+    alter @vpr2[acmag] = 1
+    alter @vpr2[acphase] = $ph2
+    alter @vpr3[acmag] = 0
+  end
+  ac dec 20 1 10g
+  set pv = $curplot
+  if $icase = 7
+    let va = v(outa)
+    let vb = v(out)
+  else
+    let va = v(o1a)
+    let vb = v(o1)
+  end
+  * ---- run 2: current injection ----
+  alter @vpr1[acmag] = 0
+  alter @vpr2[acmag] = 0
+  alter @vpr3[acmag] = 0
+  if $icase = 7
+    alter @ipr3[acmag] = 1
+  else
+    alter @ipr1[acmag] = 1
+    alter @ipr2[acmag] = 1
+    alter @ipr2[acphase] = $ph2
+  end
+  ac dec 20 1 10g
+  if $icase = 7
+    let ia = 1 + i(vpr3)
+    let ib = -i(vpr3)
+  else
+    let ia = 1 + i(vpr1)
+    let ib = -i(vpr1)
+  end
+  let tv = -{$pv}.va/{$pv}.vb
+  let ti = ia/ib
+  let tl = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(tl)
+  let tph = 180/pi*cph(tl)
+  let fr = real(frequency)
+  * ---- crossover: first point under 0 dB, linear interpolation ----
+  let np = length(tdb)
+  let k = 1
+  let kc = -1
+  while k < np
+    if tdb[k] < 0
+      let kc = k
+      break
+    end
+    let k = k + 1
+  end
+  let pm = -999
+  if kc > 0
+    let x = tdb[kc-1]/(tdb[kc-1] - tdb[kc])
+    let phc = tph[kc-1] + x*(tph[kc] - tph[kc-1])
+    let pm = 180 + phc
+  end
+  * ---- gain margin: first point at -180 deg or below ----
+  let k = 1
+  let k180 = -1
+  let kmin = 0
+  while k < np
+    if tph[k] < tph[kmin]
+      let kmin = k
+    end
+    if tph[k] <= -180
+      let k180 = k
+      break
+    end
+    let k = k + 1
+  end
+  if k180 > 0
+    let x = (tph[k180-1] + 180)/(tph[k180-1] - tph[k180])
+    let gm = -(tdb[k180-1] + x*(tdb[k180] - tdb[k180-1]))
+    let f180 = fr[k180]
+    let fc = fr[kc]
+    echo "note: loop $case: crossover near $&fc Hz, phase -180 near $&f180 Hz"
+  else
+    let gm = -tdb[kmin]
+    let fmin = fr[kmin]
+    let phmin = tph[kmin]
+    echo "note: loop $case: phase never reaches -180 deg up to 10 GHz; gm_db is the attenuation at $&fmin Hz, where the phase is most negative ($&phmin deg)"
+  end
+  echo "note: loop $case"
+  echo "pm_deg = $&pm"
+  echo "gm_db = $&gm"
+  let tdc = tdb[0]
+  echo "note: loop $case: DC loop gain $&tdc dB"
+  alter @ipr1[acmag] = 0
+  alter @ipr2[acmag] = 0
+  alter @ipr3[acmag] = 0
+  alter @vpr2[acphase] = 0
+end
+.endc
+.end

@@ -1,0 +1,199 @@
+* clkgen: phases, DAC drivers, comparator clock, bit outputs and gain decode
+* of the Heitrim channel. Kit transistors only (sky130_fd_pr 1.8 V devices);
+* the gates below are the block's own, private to this file (names ck_*).
+*
+* Phases (docs/blocks.md, clkgen):
+*   P1 high in CLK's high half, P2 in its low half, never both. P1E/P2E are
+*   the early phases: they fall one gate pair before P1/P2 (bottom-plate
+*   sampling) and rise one gate pair before them.
+*   LATCH = NOR(P1, P2, P1E, P2E): high in the gap after each CLK edge, once
+*   the old phase is off; the new phase rises only after the gap's delay
+*   line has run (the non-overlap loop), so the comparator decides on a held
+*   integrator output and Q is settled before the DAC drivers act.
+*   DAP = P2 & Q, DAN = P2 & !Q (branch A transfers in P2),
+*   DBP = P1 & Q, DBN = P1 & !Q (branch B transfers in P1).
+* Bits: BS = Q. a_k (first half of period k, decided at CLK's fall) is caught
+*   by RA on a strobe about 10 ns after P2's rise; b_k (decided at the rise
+*   that ends period k) by RB on the strobe after P1's rise, and at the same
+*   strobe RA2 takes a_k from RA. D0 = RA2 and
+*   D1 = RB are moved to the outputs on the next rising edge of CLK, so D
+*   presents a_k and b_k of one period together, D0 first (second review,
+*   case 2; design review R4: no register samples Q on a deciding edge).
+* Gain: G1 G0 = 00 -> S1, 01 -> S8, 1x -> S64 (one-hot), with complements.
+*
+* Junction areas: ad = as = 0.29 um * w, pd = ps = 2 (w + 0.29) um, the
+* kit's single-finger diffusion for a 0.29 um drain.
+
+.subckt ck_inv A Y VDD VSS wn=0.65 wp=1.3 l=0.15
+* wp = 2 wn: about equal rise and fall for the kit's mobility ratio
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends ck_inv
+
+.subckt ck_nand2 A B Y VDD VSS wn=1.3 wp=1.3 l=0.15
+* series NMOS twice as wide as a single inverter's for the same pull-down
+XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMN1 Y A N1 VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMN2 N1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends ck_nand2
+
+.subckt ck_nor2 A B Y VDD VSS wn=0.65 wp=2.6 l=0.15
+* series PMOS four times the NMOS width: holds the rise near an inverter's
+XMP1 Y A N1 VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMP2 N1 B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends ck_nor2
+
+.subckt ck_nor4 A B C D Y VDD VSS
+* LATCH gate: four series PMOS, 2.6 um each, drive only the comparator's tail
+* and precharge gates (about 10 fF)
+XMP1 Y A N1 VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMP2 N1 B N2 VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMP3 N2 C N3 VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMP4 N3 D VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMN3 Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMN4 Y D VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends ck_nor4
+
+.subckt ck_tinv A Y EN ENB VDD VSS wn=0.65 wp=1.3
+* clocked (three-state) inverter: drives Y = !A while EN is high; off, it
+* leaves Y to the stage's other driver, and its input stays a gate
+XMP1 NP A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMP2 Y ENB NP VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMN2 Y EN NN VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMN1 NN A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends ck_tinv
+
+.subckt ck_dff D C Q VDD VSS
+* rising-edge master-slave flip-flop of clocked inverters: the master takes
+* D while C is low, the slave takes the master while C is high, and each
+* stage holds through a weak clocked inverter. Every stage's input is a
+* gate, so no stored node shares charge with another when the clock turns.
+* Two earlier cuts failed (docs/failures.md): transmission gates, whose
+* slave node flipped the master (dc bench, tt); six NAND gates, which raced
+* on the clock's falling edge (clkgen_tim, tt).
+XCI C CB VDD VSS ck_inv
+XCC CB CI VDD VSS ck_inv
+XM1 D A CB CI VDD VSS ck_tinv
+XMI A AB VDD VSS ck_inv
+XMF AB A CI CB VDD VSS ck_tinv wn=0.42 wp=0.42
+XS1 AB S CI CB VDD VSS ck_tinv
+XSI S Q VDD VSS ck_inv
+XSF Q S CB CI VDD VSS ck_tinv wn=0.42 wp=0.42
+.ends ck_dff
+
+.subckt ck_dly A Y VDD VSS
+* non-overlap delay line: 6 long inverters of l = 2 um (about 3 ns each
+* at tt) give the gap in which LATCH is high; the comparator needs at most
+* 10 ns at ss_cold (architecture, comparator row)
+X1 A N1 VDD VSS ck_inv wn=0.42 wp=0.84 l=2
+X2 N1 N2 VDD VSS ck_inv wn=0.42 wp=0.84 l=2
+X3 N2 N3 VDD VSS ck_inv wn=0.42 wp=0.84 l=2
+X4 N3 N4 VDD VSS ck_inv wn=0.42 wp=0.84 l=2
+X5 N4 N5 VDD VSS ck_inv wn=0.42 wp=0.84 l=2
+X6 N5 Y VDD VSS ck_inv wn=0.42 wp=0.84 l=2
+.ends ck_dly
+
+.subckt ck_drv A Y YB VDD VSS
+* phase driver: Y = A, YB = !A, each able to drive about 1 pF of switch
+* gates in both integrators (taper 1 : 4 : 16)
+X1 A N1 VDD VSS ck_inv wn=0.65 wp=1.3
+X2 N1 N2 VDD VSS ck_inv wn=2.6 wp=5.2
+X3 N2 YB VDD VSS ck_inv wn=10 wp=20
+X4 N1 N3 VDD VSS ck_inv wn=0.65 wp=1.3
+X5 N3 N4 VDD VSS ck_inv wn=2.6 wp=5.2
+X6 N4 Y VDD VSS ck_inv wn=10 wp=20
+.ends ck_drv
+
+.subckt clkgen CLK RSTN Q G1 G0 P1 P1B P2 P2B P1E P1EB P2E P2EB
++ DAP DAPB DAN DANB DBP DBPB DBN DBNB LATCH RST RSTB BS D1 D0
++ S1 S8 S64 S1B S8B S64B VDD VSS
+
+* input buffer: restores the bench's edge and isolates CLK's pin
+XB1 CLK CKB VDD VSS ck_inv
+XB2 CKB CK VDD VSS ck_inv wn=1.3 wp=2.6
+
+* non-overlap loop: each phase's NOR waits for the other phase's late
+* copy, delayed by the line
+XN1 CKB DL2 E1R VDD VSS ck_nor2
+XN2 CK DL1 E2R VDD VSS ck_nor2
+* early phases: two inverters after the NOR
+XE1A E1R E1N VDD VSS ck_inv
+XE1B E1N E1 VDD VSS ck_inv wn=1.3 wp=2.6
+XE2A E2R E2N VDD VSS ck_inv
+XE2B E2N E2 VDD VSS ck_inv wn=1.3 wp=2.6
+* late phases: two more inverters after the early one, the first of l = 0.6 um,
+* so each phase falls about 1 ns after its early phase
+XL1A E1 L1N VDD VSS ck_inv l=0.6
+XL1B L1N L1 VDD VSS ck_inv wn=1.3 wp=2.6
+XL2A E2 L2N VDD VSS ck_inv l=0.6
+XL2B L2N L2 VDD VSS ck_inv wn=1.3 wp=2.6
+* the late phase closes the loop through the delay line
+XD1 L1 DL1 VDD VSS ck_dly
+XD2 L2 DL2 VDD VSS ck_dly
+
+* drivers to the integrators' switches
+XP1 L1 P1 P1B VDD VSS ck_drv
+XP2 L2 P2 P2B VDD VSS ck_drv
+XP1E E1 P1E P1EB VDD VSS ck_drv
+XP2E E2 P2E P2EB VDD VSS ck_drv
+
+* comparator clock: high only while no phase is on
+XLT L1 L2 E1 E2 LATCH VDD VSS ck_nor4
+
+* DAC drivers: Q is held by the comparator's SR latch through each phase
+XQI Q QN VDD VSS ck_inv
+XA1 L2 Q NAP VDD VSS ck_nand2
+XA2 L2 QN NAN VDD VSS ck_nand2
+XA3 L1 Q NBP VDD VSS ck_nand2
+XA4 L1 QN NBN VDD VSS ck_nand2
+XDA1 NAP DAPB DAP VDD VSS ck_drv
+XDA2 NAN DANB DAN VDD VSS ck_drv
+XDA3 NBP DBPB DBP VDD VSS ck_drv
+XDA4 NBN DBNB DBN VDD VSS ck_drv
+
+* reset: RST = !RSTN, RSTB = RSTN, buffered (RST drives every reset switch)
+XR1 RSTN RN1 VDD VSS ck_inv
+XR2 RN1 RP VDD VSS ck_inv
+XR3 RP RST VDD VSS ck_inv wn=2.6 wp=5.2
+XRB RST RSTB VDD VSS ck_inv wn=2.6 wp=5.2
+
+* bit stream and D[1:0]
+XBS1 Q BSN VDD VSS ck_inv
+XBS2 BSN BS VDD VSS ck_inv wn=1.3 wp=2.6
+* the strobes follow the delay line's outputs DL2/DL1, about 10 ns after the
+* phase rises: by then the comparator has decided and its precharge, which
+* starts as the phase rises, has settled (strobed on L1 itself, RB caught
+* Q's edge and lost 9 of 1152 bits in the dc bench at tt)
+* DL1/DL2 come out of the line's long inverters with slow edges; two
+* ordinary inverters sharpen them into the strobes ST1/ST2 (clocked by a slow
+* edge, a flip-flop's two gates were both half on and passed the new Q
+* through on the falling edge: clkgen_tim, tt)
+XSB1 DL1 SN1 VDD VSS ck_inv
+XSB2 SN1 ST1 VDD VSS ck_inv wn=1.3 wp=2.6
+XSB3 DL2 SN2 VDD VSS ck_inv
+XSB4 SN2 ST2 VDD VSS ck_inv wn=1.3 wp=2.6
+XRA Q ST2 RA VDD VSS ck_dff
+XRB2 Q ST1 RBQ VDD VSS ck_dff
+XRA2 RA ST1 RA2 VDD VSS ck_dff
+XO0 RA2 CK D0I VDD VSS ck_dff
+XO1 RBQ CK D1I VDD VSS ck_dff
+XO0B D0I D0N VDD VSS ck_inv
+XO0C D0N D0 VDD VSS ck_inv wn=1.3 wp=2.6
+XO1B D1I D1N VDD VSS ck_inv
+XO1C D1N D1 VDD VSS ck_inv wn=1.3 wp=2.6
+
+* gain decode
+XG1I G1 G1N VDD VSS ck_inv
+XG0I G0 G0N VDD VSS ck_inv
+XS1 G1 G0 S1 VDD VSS ck_nor2
+XS8 G1 G0N S8 VDD VSS ck_nor2
+XS64 G1N S64 VDD VSS ck_inv
+XS1B S1 S1B VDD VSS ck_inv
+XS8B S8 S8B VDD VSS ck_inv
+XS64B S64 S64B VDD VSS ck_inv
+.ends clkgen

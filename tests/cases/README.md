@@ -1,0 +1,6 @@
+# Test cases written for the project's own tests
+
+Waveform files in ngspice's wrdata layout (time, value pairs), written by
+hand for tests/test_bits.py: one good record with a known answer, and four
+bad ones that the measurement must refuse (a garbled number, a short row,
+time running backwards, an empty file).
