@@ -25,6 +25,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 check: test signoff
