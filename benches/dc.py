@@ -9,11 +9,13 @@ RSTN's release, skips 64 bits of settling and counts the ones of the next
 384 bits twice: from BS (one bit each half period) and from D[1:0] (two
 bits each period, one period late). It prints
 
-    error_fs_pct      worst DC error over the three inputs and both counts
-                      (the locked rows dc_typ and dc_all)
-    error_fs_bs_pct   the same from BS alone
-    error_fs_d_pct    the same from D[1:0] alone
-    bs_d_differ       bits in which BS and D[1:0] disagree (design review R4)
+    error_fs_pct      worst DC error over the three inputs, counted from the
+                      bit stream BS (the locked rows dc_typ and dc_all)
+    error_fs_d_pct    the same counted from D[1:0], printed only when every
+                      bit of D[1:0] resolved to a level
+    d_unresolved      bits of D[1:0] that sat between the levels
+    bs_d_differ       bits in which BS and D[1:0] disagree, an unresolved
+                      bit counting as a disagreement (design review R4)
     density_*         the ones-density of each input (from BS)
     ngspice_s         the longest of the three runs' wall time
 
@@ -93,7 +95,7 @@ def main():
             fail(f"input {tag}: {err}")
 
     vrefin = bits.v_ref_in(VREFP, VREFN, CDAC_OVER_CS, gain=1.0)
-    pairs_bs, pairs_d, differ = [], [], 0
+    pairs_bs, pairs_d, differ, unresolved = [], [], 0, 0
     for (vin, tag), (_, wd, secs, _) in zip(VINS, results):
         try:
             t, bs, d0, d1 = bits.read_wrdata(os.path.join(wd, "dc_bits.txt"), 3)
@@ -104,23 +106,25 @@ def main():
             # two periods after the period that decided them, sampled mid-period
             k0 = 2 + N_SETTLE // 2        # period of the first counted pair
             t_d = T_CLK0 + (k0 + 2) * T + T / 2
-            d0_bits = bits.sample_bits(t, d0, t_d, T, N_COUNT // 2, vdd)
-            d1_bits = bits.sample_bits(t, d1, t_d, T, N_COUNT // 2, vdd)
+            d0_bits = bits.sample_levels(t, d0, t_d, T, N_COUNT // 2, vdd)
+            d1_bits = bits.sample_levels(t, d1, t_d, T, N_COUNT // 2, vdd)
             d_bits = bits.interleave_d(d0_bits, d1_bits)
         except bits.MeasureError as e:
             fail(f"input {tag}: {e}")
         dens_bs = bits.density(bs_bits)
-        dens_d = bits.density(d_bits)
         differ += bits.count_differ(bs_bits, d_bits)
+        unresolved += sum(1 for b in d_bits if b is None)
         pairs_bs.append((dens_bs, vin))
-        pairs_d.append((dens_d, vin))
         print(f"density_{tag} = {dens_bs:.6f}")
-        print(f"density_d_{tag} = {dens_d:.6f}")
+        if None not in d_bits:
+            dens_d = bits.density(d_bits)
+            pairs_d.append((dens_d, vin))
+            print(f"density_d_{tag} = {dens_d:.6f}")
     e_bs = bits.worst_error_fs_pct(pairs_bs, vrefin)
-    e_d = bits.worst_error_fs_pct(pairs_d, vrefin)
-    print(f"error_fs_bs_pct = {e_bs:.4f}")
-    print(f"error_fs_d_pct = {e_d:.4f}")
-    print(f"error_fs_pct = {max(e_bs, e_d):.4f}")
+    print(f"error_fs_pct = {e_bs:.4f}")
+    if len(pairs_d) == len(VINS):
+        print(f"error_fs_d_pct = {bits.worst_error_fs_pct(pairs_d, vrefin):.4f}")
+    print(f"d_unresolved = {unresolved}")
     print(f"bs_d_differ = {differ}")
     print(f"ngspice_s = {max(r[2] for r in results):.1f}")
 

@@ -113,6 +113,21 @@ def sample_bits(times, values, t_first, step, count, vdd):
     return bits
 
 
+def sample_levels(times, values, t_first, step, count, vdd):
+    """Like sample_bits, but a level between 0.3 and 0.7 VDD gives None.
+
+    For a check that compares two bit outputs: an unresolved bit is kept as
+    None, which count_differ counts as a difference and density refuses.
+    """
+    if count <= 0 or step <= 0 or vdd <= 0:
+        raise MeasureError("count, step and vdd must be positive")
+    out = []
+    for k in range(count):
+        v = level_at(times, values, t_first + k * step)
+        out.append(1 if v > 0.7 * vdd else 0 if v < 0.3 * vdd else None)
+    return out
+
+
 def density(bits):
     """Ones-density of a bit list."""
     if not bits:
@@ -161,7 +176,10 @@ def interleave_d(d0_bits, d1_bits):
 
 
 def count_differ(a, b):
-    """Number of places in which two equal-length bit lists differ."""
+    """Number of places in which two equal-length bit lists differ.
+
+    An unresolved bit (None) on either side counts as a difference.
+    """
     if len(a) != len(b):
         raise MeasureError("bit lists of different lengths")
-    return sum(1 for x, y in zip(a, b) if x != y)
+    return sum(1 for x, y in zip(a, b) if x is None or y is None or x != y)

@@ -127,3 +127,14 @@ def test_read_wrdata_missing_file_fails(tmp_path):
 def test_read_wrdata_bad_cases_fail(name):
     with pytest.raises(bits.MeasureError):
         bits.read_wrdata(os.path.join(CASES, name), 2)
+
+
+def test_unresolved_levels_count_as_differing():
+    t = [0.0, 1e-6, 2e-6, 3e-6]
+    v = [0.0, 0.9, 1.8, 1.8]
+    got = bits.sample_levels(t, v, 0.0, 1e-6, 4, 1.8)
+    assert got == [0, None, 1, 1]
+    assert bits.count_differ(got, [0, 1, 1, 1]) == 1
+    assert bits.count_differ([0, 1, 1, 1], got) == 1
+    with pytest.raises(bits.MeasureError):
+        bits.density(got)
