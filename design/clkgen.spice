@@ -2,7 +2,7 @@
 * of the Heitrim channel. Kit transistors only (sky130_fd_pr 1.8 V devices);
 * the gates below are the block's own, private to this file (names ck_*).
 *
-* Phases (docs/blocks.md, clkgen):
+* Phases (Heitrim: blocks and their ports, clkgen):
 *   P1 high in CLK's high half, P2 in its low half, never both. P1E/P2E are
 *   the early phases: they fall one gate pair before P1/P2 (bottom-plate
 *   sampling) and rise one gate pair before them.
@@ -73,7 +73,7 @@ XMN1 NN A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 * D while C is low, the slave takes the master while C is high, and each
 * stage holds through a weak clocked inverter. Every stage's input is a
 * gate, so no stored node shares charge with another when the clock turns.
-* Two earlier cuts failed (docs/failures.md): transmission gates, whose
+* Two earlier cuts failed (Design failures, clkgen): transmission gates, whose
 * slave node flipped the master (dc bench, tt); six NAND gates, which raced
 * on the clock's falling edge (clkgen_tim, tt).
 XCI C CB VDD VSS ck_inv

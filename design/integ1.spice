@@ -4,7 +4,7 @@
 * integ1: Cs = Cdac = 2 pF, Ci = 4 pF per side (a1 = 0.5); feedback factor
 * in transfer about Ci/(Ci + Cs + Cdac + Cp) = 0.47.
 *
-* Ports (docs/blocks.md):
+* Ports (Heitrim: blocks and their ports, integ1 and integ2):
 *   VIP VIN      input, sampled against VCM on each side (integ1: VIP = PGIA
 *                output, VIN = VCM, pseudo-differential)
 *   OUTP OUTN    output X = OUTP - OUTN, common mode held at VCM
@@ -41,11 +41,11 @@
 * Switches: transmission gates (i1_tg) of lvt devices, NMOS wn x 0.15 um and
 * PMOS wp = 2 wn x 0.35 um (the kit's shortest lvt PMOS). At ss_cold and
 * 1.62 V, around 0.9 V (summing nodes, top plates, and the bottom plates in
-* transfer) an operating point with 1 mV across each device gave: standard
-* NMOS 10 um ~190 k, lvt NMOS 10 um ~14 k, standard PMOS 20 um ~140 k, lvt
-* PMOS 20 x 0.35 um ~1.2 k. With standard PMOS the Cs bottom plates crept to
+* transfer) standard devices are nearly off (an operating point taken while
+* designing, in a scratch deck that the project does not keep; its figures
+* are not quoted here). With standard PMOS the Cs bottom plates crept to
 * VCM with a ~60 ns time constant and integ1 missed its settling row (see
-* docs/failures.md). lvt leakage does no harm here: an off switch on a
+* the design failures note). lvt leakage does no harm here: an off switch on a
 * summing node or top plate has both ends near VCM, and the others have one
 * end driven.
 *
@@ -99,7 +99,7 @@ XSPAP RAP VREFP DAP DAPB VDD VSS i1_tg wn=10 wp=20
 XSNAP RAP VREFN DAN DANB VDD VSS i1_tg wn=10 wp=20
 * top plate to the summing node in transfer: the largest switch; it carries
 * Cs + Cdac inside the settling loop, where its resistance makes a
-* pole-zero doublet that slows the settling tail (see docs/failures.md)
+* pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSAP TAP SUMP P2 P2B VDD VSS i1_tg wn=20 wp=40
 CWAPB BAP VSS 40f
 CWAPR RAP VSS 40f
@@ -129,7 +129,7 @@ XSPAN RAN VREFN DAP DAPB VDD VSS i1_tg wn=10 wp=20
 XSNAN RAN VREFP DAN DANB VDD VSS i1_tg wn=10 wp=20
 * top plate to the summing node in transfer: the largest switch; it carries
 * Cs + Cdac inside the settling loop, where its resistance makes a
-* pole-zero doublet that slows the settling tail (see docs/failures.md)
+* pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSAN TAN SUMN P2 P2B VDD VSS i1_tg wn=20 wp=40
 CWANB BAN VSS 40f
 CWANR RAN VSS 40f
@@ -161,7 +161,7 @@ XSPBP RBP VREFP DBP DBPB VDD VSS i1_tg wn=10 wp=20
 XSNBP RBP VREFN DBN DBNB VDD VSS i1_tg wn=10 wp=20
 * top plate to the summing node in transfer: the largest switch; it carries
 * Cs + Cdac inside the settling loop, where its resistance makes a
-* pole-zero doublet that slows the settling tail (see docs/failures.md)
+* pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSBP TBP SUMP P1 P1B VDD VSS i1_tg wn=20 wp=40
 CWBPB BBP VSS 40f
 CWBPR RBP VSS 40f
@@ -191,7 +191,7 @@ XSPBN RBN VREFN DBP DBPB VDD VSS i1_tg wn=10 wp=20
 XSNBN RBN VREFP DBN DBNB VDD VSS i1_tg wn=10 wp=20
 * top plate to the summing node in transfer: the largest switch; it carries
 * Cs + Cdac inside the settling loop, where its resistance makes a
-* pole-zero doublet that slows the settling tail (see docs/failures.md)
+* pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSBN TBN SUMN P1 P1B VDD VSS i1_tg wn=20 wp=40
 CWBNB BBN VSS 40f
 CWBNR RBN VSS 40f

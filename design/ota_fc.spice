@@ -49,7 +49,7 @@ XMB1 VCP VBCM VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.5
 * MPB: PMOS diode at 10 uA, 15/2: the unit of the folding sources (8k
 * units, 80k uA); L = 2 for their output resistance (DC gain). All PMOS of the OTA are lvt: with standard PMOS at ss_cold
 * Vsg(MPB) was 1.27 V, VCP fell to 0.09 V, MB1 left saturation (7.2 uA) and
-* the folding sources gave 55 uA instead of 80 (see docs/failures.md)
+* the folding sources gave 55 uA instead of 80 (see the design failures note, ota_fc and integ1)
 XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * RBP: 10 uA x ~30 k = ~0.3 V: Vds of the folding sources above Vdsat
 XRBP VBP VCP VSS sky130_fd_pr__res_high_po w=0.35 l=33
@@ -72,7 +72,7 @@ XM2 FP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w={24*k} l=0.5 ad={0.29*24*k} as
 XM3 FN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 m={8*k} ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM4 FP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 m={8*k} ad=4.35 as=4.35 pd=30.58 ps=30.58
 * M5/M6: PMOS cascodes, 40k uA, 40k/1: L = 1 for output resistance (with
-* L = 0.5 lvt cascodes the DC gain fell to 54 dB, see docs/failures.md), wide for a
+* L = 0.5 lvt cascodes the DC gain fell to 54 dB, see the design failures note), wide for a
 * small Vdsat
 XM5 OUTN VCP FN VDD sky130_fd_pr__pfet_01v8_lvt w={40*k} l=1 ad={0.29*40*k} as={0.29*40*k} pd={2*(40*k+0.29)} ps={2*(40*k+0.29)}
 XM6 OUTP VCP FP VDD sky130_fd_pr__pfet_01v8_lvt w={40*k} l=1 ad={0.29*40*k} as={0.29*40*k} pd={2*(40*k+0.29)} ps={2*(40*k+0.29)}

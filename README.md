@@ -33,13 +33,58 @@ INN --+-> (PMOS SF, trim) -LSN->  gain 1/8/64  --VCM-->   (DS)         (DS)     
                                                             BS, D[1:0] <-- clkgen <--------------- Q
 ```
 
-Blocks and their ports: docs/blocks.md. Leaf cells: `bias`,
+Blocks and their ports: "Heitrim: blocks and their ports" (docs/). Leaf cells: `bias`,
 `level_shifter`, `opamp2s`, `integ1` (with `ota_fc` and its SC CMFB),
 `integ2`, `comparator`, `clkgen`; parents `pgia` and the top `heitrim`.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/heitrim.toml`, the whole sign-off run
+(kind models) made on 2026-12-23 before this landing, on the schematic (no
+block is drawn yet); the table is signoff's own (build/signoff/heitrim/spec/
+table.md), trimmed to its columns. "Schematic" means the blocks' SPICE
+netlists with junction areas and estimated wire loads; no figure here
+comes from the model or an extracted layout.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| dc_typ: DC error at gain 1, -150/0/+150 mV, 384 bits after 64 | at most 1.5 % | 0.52 % (one count) | tt | met on the schematic (1) |
+| dc_all: the same, every corner | at most 3 % | 0.52 % | tt, ss_cold, ff_hot | met on the schematic (1) |
+| offset: at gain 64 before trim, mean +- 3 sigma of 30 samples | +-5 mV | -2.28 / +2.19 mV | tt | met on the schematic |
+| residual: after one trim at 27 C, held at -40..85 C, 1.62..1.98 V | at most 200 uV | 455 uV | ss_cold sample 20 | missed (187 uV worst at tt; pending) |
+| noise: 1 Hz to 2 kHz at gain 64, input-referred | at most 4 uV | 2.82 uV | ff_hot | met on the schematic |
+| settle: integ1 to 0.05 % of its step | at most 200 ns | 129.6 ns | ss_cold | met on the schematic |
+| power: gain 64, modulator running | at most 2.5 mW | 1.49 mW | tt | met on the schematic |
+| phase_margin: every loop | at least 45 deg | 54.3 deg | ff_hot | met on the schematic |
+| gain_margin: every loop | at least 10 dB | 12.1 dB | ss_cold | met on the schematic |
+| startup: 10 us and 1 ms ramps, reference late | at most 50 us | 10.8 us | ss_cold | met on the schematic |
+| sndr, agree (model) | 70 dB, 1 % | | | not built (pending) |
+| logic_bench, logic_reset, setup_slack, hold_slack, route | | | | not built (pending) |
+| own: sys_offset (R1) | +-100 uV | 0.40 uV | tt | met on the schematic |
+| own: headroom_source, headroom_floor (R2) | at least 0 | 50.7 mV, 48.3 mV | ss_cold, ff_hot | met on the schematic |
+| own: trim_step_flat (R7) | at most 1 % | 0.86 % | ss_cold | met on the schematic |
+| own: trim_dnl (R8) | at most 0.5 LSB | 0.455 LSB | tt sample 7 | met on the schematic |
+| own: bits_agree (R4), D[1:0] against BS in the dc bench | 0 bits | 287 bits | tt | missed (pending) |
+| own: d_pairing, nonoverlap, comparator_time (clkgen_tim) | 1, 5 ns, 10 ns | 1, 9.5 ns, 0.81 ns | ff_hot, ss_cold | met on the schematic |
+
+(1) Counted from the bit stream BS: the densities were 0.3125, 0.5000 and
+0.6849 at ss_cold, 0.3125, 0.4974 and 0.6849 at tt, and 0.3125, 0.5026 and
+0.6849 at ff_hot (the dc bench's logs in that run; at ff_hot the +150 mV
+record was counted by measure/bits.py from that run's waveform, since the
+bench then stopped on an unresolved D bit). In that run the rows took the
+worse of BS and D[1:0]; since then they count BS and bits_agree holds
+D[1:0] to it.
+
+The dc bench's time (design review R11): one typical run, its three inputs
+as three ngspice processes of one thread, took 1292 s (about 22 minutes)
+alone on the machine (`signoff sim signoff/heitrim.toml dc --corner tt`, Gear
+integration), and 2849 s inside the whole sign-off run, where the three
+corners' nine processes and the other benches shared 8 cores; the whole
+run took 2964 s. CI prints its own time.
+
+Noise of the clocked circuit: ngspice's .noise of the continuous-time
+front end only; the modulator's kT/C noise is not in any figure yet (the
+model will add it, as an estimate).
 
 ## Commands
 

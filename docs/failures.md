@@ -140,6 +140,17 @@ Met while building them (settle, integ_tf, stability body, --samples 0):
   the same sample. Worst residual at tt, 30 samples: 1021 uV before,
   187 uV after (trim_op at tt).
 
+- **Residual missed at ss_cold and ff_hot** (whole sign-off run made before
+  this submission: 455 uV at ss_cold, sample 20; 426 uV at ff_hot, sample
+  17; 187 uV worst at tt). First recorded attempt at the residual row; not
+  fixed yet. What the logs show: ss_cold sample 20 reads 455 uV at -40 C
+  and 1.98 V only (its other eight holds lie within 23 uV), and the same
+  deck with reltol = 1e-4 reads -22.8 uV there: an operating-point
+  convergence fault of the tight tolerances, to be mended in the bench.
+  ff_hot sample 17 is real: -34 uV at 1.8 V but -173, -279 and -426 uV at
+  1.62 V (-40, 27, 85 C), a supply sensitivity at the low supply in the
+  fast corner, whose device is not found yet.
+
 ## benches
 
 - **clkgen_tim decided +-2 mV wrongly at a 5 ns step**: with a 5 ns largest
