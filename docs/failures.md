@@ -149,7 +149,13 @@ Met while building them (settle, integ_tf, stability body, --samples 0):
   convergence fault of the tight tolerances, to be mended in the bench.
   ff_hot sample 17 is real: -34 uV at 1.8 V but -173, -279 and -426 uV at
   1.62 V (-40, 27, 85 C), a supply sensitivity at the low supply in the
-  fast corner, whose device is not found yet.
+  fast corner. The level shifter's part holds (-784 uV at 1.62 and 1.8 V,
+  85 C); A1's offset moves 714 uV. In A1 at 85 C and 1.62 V the PMOS
+  cascode keeps only 74 mV of Vds (f1 0.966 V over d1 0.892 V), because
+  the cascode gate vbpc comes from a standard pfet diode, 1.16 V under VDD
+  there (an operating point of that sample's deck, run by hand). The mend
+  is a vbpc that tracks the folding source's own drop, not VDD less a
+  standard device's Vgs.
 
 ## benches
 
