@@ -155,7 +155,9 @@ Met while building them (settle, integ_tf, stability body, --samples 0):
   the cascode gate vbpc comes from a standard pfet diode, 1.16 V under VDD
   there (an operating point of that sample's deck, run by hand). The mend
   is a vbpc that tracks the folding source's own drop, not VDD less a
-  standard device's Vgs.
+  standard device's Vgs. Tried by hand on the same deck, not adopted yet:
+  a 4x wider diode (w = 8) lifts f1 to 1.03 V and A1's move to 267 uV; a
+  narrow lvt diode drops f1 to 0.91 V and is worse.
 
 ## benches
 
