@@ -39,12 +39,14 @@ Blocks and their ports: "Heitrim: blocks and their ports" (docs/). Leaf cells: `
 
 ## Results
 
-Figures from `signoff run signoff/heitrim.toml`, the whole sign-off run
-(kind models) made on 2026-12-23 before this landing, on the schematic (no
-block is drawn yet); the table is signoff's own (build/signoff/heitrim/spec/
-table.md), trimmed to its columns. "Schematic" means the blocks' SPICE
-netlists with junction areas and estimated wire loads; no figure here
-comes from the model or an extracted layout.
+Figures from the clean-clone CI run (`bash .ci/run` on commit 5c2d068,
+which ran `signoff run signoff/heitrim.toml` whole, kind models: 2822 s,
+verdict SIGNOFF OPEN), on the schematic (no block is drawn yet); the table
+is signoff's own (build/signoff/heitrim/spec/table.md), trimmed to its
+columns. "Schematic" means the blocks' SPICE netlists with junction areas
+and estimated wire loads; no figure here comes from the model or an
+extracted layout. Later commits change only comments, the configuration's
+row descriptions and documents.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -64,23 +66,22 @@ comes from the model or an extracted layout.
 | own: headroom_source, headroom_floor (R2) | at least 0 | 50.7 mV, 48.3 mV | ss_cold, ff_hot | met on the schematic |
 | own: trim_step_flat (R7) | at most 1 % | 0.86 % | ss_cold | met on the schematic |
 | own: trim_dnl (R8) | at most 0.5 LSB | 0.455 LSB | tt sample 7 | met on the schematic |
-| own: bits_agree (R4), D[1:0] against BS in the dc bench | 0 bits | 287 bits | tt | missed (pending) |
+| own: bits_agree (R4), D[1:0] against BS in the dc bench | 0 bits | 554 bits (287 at tt) | ff_hot | missed (pending) |
 | own: d_pairing, nonoverlap, comparator_time (clkgen_tim) | 1, 5 ns, 10 ns | 1, 9.5 ns, 0.81 ns | ff_hot, ss_cold | met on the schematic |
 
-(1) Counted from the bit stream BS: the densities were 0.3125, 0.5000 and
-0.6849 at ss_cold, 0.3125, 0.4974 and 0.6849 at tt, and 0.3125, 0.5026 and
-0.6849 at ff_hot (the dc bench's logs in that run; at ff_hot the +150 mV
-record was counted by measure/bits.py from that run's waveform, since the
-bench then stopped on an unresolved D bit). In that run the rows took the
-worse of BS and D[1:0]; since then they count BS and bits_agree holds
-D[1:0] to it.
+(1) Counted from the bit stream BS, the channel's 1-bit stream: the
+densities were 0.3125, 0.5026 and 0.6849 at tt and ff_hot, and 0.3125,
+0.5000 and 0.6849 at ss_cold (-150, 0, +150 mV; the dc bench's logs in
+that run), one count of 384 off at most. D[1:0], counted apart, is held
+to BS by the own row bits_agree, open.
 
 The dc bench's time (design review R11): one typical run, its three inputs
 as three ngspice processes of one thread, took 1292 s (about 22 minutes)
-alone on the machine (`signoff sim signoff/heitrim.toml dc --corner tt`, Gear
-integration), and 2849 s inside the whole sign-off run, where the three
-corners' nine processes and the other benches shared 8 cores; the whole
-run took 2964 s. CI prints its own time.
+alone on the machine (`signoff sim signoff/heitrim.toml dc --corner tt`,
+Gear integration, with an earlier clkgen), and 2649 to 2818 s in the CI
+run, where the three corners' nine processes and the other benches shared
+8 cores. The whole CI run took 2822 s (it prints its own time), over the
+30 minutes that CI aims at; the dc bench is nearly all of it.
 
 Noise of the clocked circuit: ngspice's .noise of the continuous-time
 front end only; the modulator's kT/C noise is not in any figure yet (the
