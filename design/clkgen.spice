@@ -78,6 +78,10 @@ XMN1 NN A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 * on the clock's falling edge (clkgen_tim, tt).
 XCI C CB VDD VSS ck_inv
 XCC CB CI VDD VSS ck_inv
+* local clocks: two minimum inverters give CB and CI sharp edges whatever
+* the edge of C
+* forward stages at the default 0.65/1.3 um; the holding inverters at the
+* kit's least width, 0.42 um, so that a new value always overrides them
 XM1 D A CB CI VDD VSS ck_tinv
 XMI A AB VDD VSS ck_inv
 XMF AB A CI CB VDD VSS ck_tinv wn=0.42 wp=0.42
@@ -87,9 +91,11 @@ XSF Q S CB CI VDD VSS ck_tinv wn=0.42 wp=0.42
 .ends ck_dff
 
 .subckt ck_dly A Y VDD VSS
-* non-overlap delay line: 6 long inverters of l = 2 um (about 3 ns each
-* at tt) give the gap in which LATCH is high; the comparator needs at most
-* 10 ns at ss_cold (architecture, comparator row)
+* non-overlap delay line: 6 long inverters of l = 2 um give the gap in
+* which LATCH is high: 9.5 ns at ff_hot, 11 ns at tt, 16.4 ns at ss_cold
+* (clkgen_tim in the clean-clone CI run), against the comparator's 0.5 to
+* 0.8 ns there and the architecture's 5 ns least gap; the integrating phase
+* keeps over 950 ns
 X1 A N1 VDD VSS ck_inv wn=0.42 wp=0.84 l=2
 X2 N1 N2 VDD VSS ck_inv wn=0.42 wp=0.84 l=2
 X3 N2 N3 VDD VSS ck_inv wn=0.42 wp=0.84 l=2
@@ -99,8 +105,9 @@ X6 N5 Y VDD VSS ck_inv wn=0.42 wp=0.84 l=2
 .ends ck_dly
 
 .subckt ck_drv A Y YB VDD VSS
-* phase driver: Y = A, YB = !A, each able to drive about 1 pF of switch
-* gates in both integrators (taper 1 : 4 : 16)
+* phase driver: Y = A, YB = !A, each driving the switch gates of both
+* integrators (1 to 2 pF a phase with their present switches; taper
+* 1 : 4 : 16, a stage ratio near e^1.4 for least delay at that load)
 X1 A N1 VDD VSS ck_inv wn=0.65 wp=1.3
 X2 N1 N2 VDD VSS ck_inv wn=2.6 wp=5.2
 X3 N2 YB VDD VSS ck_inv wn=10 wp=20
@@ -162,7 +169,8 @@ XR2 RN1 RP VDD VSS ck_inv
 XR3 RP RST VDD VSS ck_inv wn=2.6 wp=5.2
 XRB RST RSTB VDD VSS ck_inv wn=2.6 wp=5.2
 
-* bit stream and D[1:0]
+* bit stream and D[1:0]: outputs through a 1.3/2.6 um inverter, for a
+* pin's load of tens of fF with clean edges
 XBS1 Q BSN VDD VSS ck_inv
 XBS2 BSN BS VDD VSS ck_inv wn=1.3 wp=2.6
 * the strobes follow the delay line's outputs DL2/DL1, about 10 ns after the
@@ -187,7 +195,8 @@ XO0C D0N D0 VDD VSS ck_inv wn=1.3 wp=2.6
 XO1B D1I D1N VDD VSS ck_inv
 XO1C D1N D1 VDD VSS ck_inv wn=1.3 wp=2.6
 
-* gain decode
+* gain decode: minimum gates, static levels that drive only the PGIA's
+* switch gates
 XG1I G1 G1N VDD VSS ck_inv
 XG0I G0 G0N VDD VSS ck_inv
 XS1 G1 G0 S1 VDD VSS ck_nor2
