@@ -245,7 +245,7 @@ XCCN CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * set 1, side P: refresh in P1, apply in P2; 0.1 pF
 XCR1P K1P Q1P sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * 1/2 um: small for Cr's 0.1 pF, yet low enough in resistance to keep
-* the applied set out of the OTA's settling (see docs: switch doublets)
+* the applied set out of the OTA's settling (Design failures, ota_fc and integ1)
 XSK1P K1P VBCM P1 P1B VDD VSS i1_tg wn=1 wp=2
 XSQ1P Q1P VCM P1 P1B VDD VSS i1_tg wn=1 wp=2
 XSC1P K1P CMC P2 P2B VDD VSS i1_tg wn=1 wp=2
@@ -253,7 +253,7 @@ XSO1P Q1P OUTP P2 P2B VDD VSS i1_tg wn=1 wp=2
 * set 1, side N: refresh in P1, apply in P2; 0.1 pF
 XCR1N K1N Q1N sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * 1/2 um: small for Cr's 0.1 pF, yet low enough in resistance to keep
-* the applied set out of the OTA's settling (see docs: switch doublets)
+* the applied set out of the OTA's settling (Design failures, ota_fc and integ1)
 XSK1N K1N VBCM P1 P1B VDD VSS i1_tg wn=1 wp=2
 XSQ1N Q1N VCM P1 P1B VDD VSS i1_tg wn=1 wp=2
 XSC1N K1N CMC P2 P2B VDD VSS i1_tg wn=1 wp=2
@@ -261,7 +261,7 @@ XSO1N Q1N OUTN P2 P2B VDD VSS i1_tg wn=1 wp=2
 * set 2, side P: refresh in P2, apply in P1; 0.1 pF
 XCR2P K2P Q2P sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * 1/2 um: small for Cr's 0.1 pF, yet low enough in resistance to keep
-* the applied set out of the OTA's settling (see docs: switch doublets)
+* the applied set out of the OTA's settling (Design failures, ota_fc and integ1)
 XSK2P K2P VBCM P2 P2B VDD VSS i1_tg wn=1 wp=2
 XSQ2P Q2P VCM P2 P2B VDD VSS i1_tg wn=1 wp=2
 XSC2P K2P CMC P1 P1B VDD VSS i1_tg wn=1 wp=2
@@ -269,7 +269,7 @@ XSO2P Q2P OUTP P1 P1B VDD VSS i1_tg wn=1 wp=2
 * set 2, side N: refresh in P2, apply in P1; 0.1 pF
 XCR2N K2N Q2N sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * 1/2 um: small for Cr's 0.1 pF, yet low enough in resistance to keep
-* the applied set out of the OTA's settling (see docs: switch doublets)
+* the applied set out of the OTA's settling (Design failures, ota_fc and integ1)
 XSK2N K2N VBCM P2 P2B VDD VSS i1_tg wn=1 wp=2
 XSQ2N Q2N VCM P2 P2B VDD VSS i1_tg wn=1 wp=2
 XSC2N K2N CMC P1 P1B VDD VSS i1_tg wn=1 wp=2

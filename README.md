@@ -33,7 +33,7 @@ INN --+-> (PMOS SF, trim) -LSN->  gain 1/8/64  --VCM-->   (DS)         (DS)     
                                                             BS, D[1:0] <-- clkgen <--------------- Q
 ```
 
-Blocks and their ports: "Heitrim: blocks and their ports" (docs/). Leaf cells: `bias`,
+Blocks and their ports: "Heitrim: blocks and their ports" (doc/). Leaf cells: `bias`,
 `level_shifter`, `opamp2s`, `integ1` (with `ota_fc` and its SC CMFB),
 `integ2`, `comparator`, `clkgen`; parents `pgia` and the top `heitrim`.
 
@@ -119,6 +119,5 @@ benches/   plain ngspice decks and the command benches (dc, trim_op, stability)
 measure/   the dc bench's bit count and DC error (product code, tested)
 tests/     unit tests; tests/cases holds the project's own test inputs
 signoff/   heitrim.toml, the locked limits' copy, pending
-docs/      blocks, the review table, design failures
-doc/       the second review's cases
+doc/       blocks, the review table, design failures, the second review's cases
 ```
