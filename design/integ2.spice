@@ -1,8 +1,13 @@
 * integ2: double-sampled, fully differential switched-capacitor integrator
 * of the Heitrim modulator, with its folded-cascode OTA (design/ota_fc.spice,
 * k = 0.5) and switched-capacitor common-mode feedback.
-* integ2: Cs = Cdac = 1 pF, Ci = 2 pF per side (a2 = 0.5); its sampling
-* branch is integ1's load. Half the OTA (k = 0.5) and half the switches of
+* integ2: Cs = Cdac = 1 pF, Ci = 4 pF per side (a2 = b2 = 0.25); its
+* sampling branch is integ1's load. Ci is twice the plan's first 2 pF (the
+* shared design review, L8): with a2 = 0.5, X2 reached +0.57 V differential
+* at tt and +0.76 V at ff_hot with +150 mV in, past the OTA's linear range at
+* 1.62 V. Scaling a2 and b2 together halves X2 and leaves the loop's noise
+* transfer unchanged (b2 = 2 a1 a2 still holds for a 1-bit quantiser, whose
+* gain is free). Half the OTA (k = 0.5) and half the switches of
 * integ1 for the same time constants at half the capacitance, except the
 * input switch, which is integ1's load and sized for integ1's settling.
 *
@@ -184,16 +189,24 @@ CWBNR RBN VSS 20f
 CWBNT TBN VSS 10f
 
 * ---- integrating capacitors and reset ----
-* IP: 4 units of 500 fF; top = SUMP, bottom = OUTP; Ci = 2 pF, shared by both branches
+* IP: 8 units of 500 fF; top = SUMP, bottom = OUTP; Ci = 4 pF, shared by both branches
 XCIP_0 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCIP_1 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCIP_2 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCIP_3 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-* IN: 4 units of 500 fF; top = SUMN, bottom = OUTN; Ci = 2 pF
+XCIP_4 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+XCIP_5 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+XCIP_6 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+XCIP_7 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+* IN: 8 units of 500 fF; top = SUMN, bottom = OUTN; Ci = 4 pF
 XCIN_0 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCIN_1 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCIN_2 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCIN_3 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+XCIN_4 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+XCIN_5 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+XCIN_6 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+XCIN_7 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 * reset (RST high): shorts each Ci and ties both outputs (and so both
 * summing nodes) to VCM, so X = 0 and the output common mode is defined while
 * the CMFB node is tied to VBCM below: Cc then leaves reset holding
@@ -205,8 +218,8 @@ XSVP OUTP VCM RST RSTB VDD VSS i2_tg wn=5 wp=10
 XSVN OUTN VCM RST RSTB VDD VSS i2_tg wn=5 wp=10
 CWSP SUMP VSS 15f
 CWSN SUMN VSS 15f
-CWOP OUTP VSS 70f
-CWON OUTN VSS 70f
+CWOP OUTP VSS 110f
+CWON OUTN VSS 110f
 
 * ---- switched-capacitor CMFB ----
 * Cc senses the output common mode onto CMC; two sets of switched caps Cr
