@@ -9,8 +9,9 @@
 * between 0 and -0.3 V. Q is driven from the bench (no comparator here), with
 * its edges inside the comparator's window, 10 ns after each CLK edge.
 * Also printed: integ1_supply_ua and integ2_supply_ua (mean supply current of
-* each integrator over 4 us of running, its 10 uA IB included: the bench's
-* IB sources hang on the integrator's own supply source), dx_step_v (the
+* each integrator over 4 us of running, its IB leg not included: IB comes
+* from the bias block's own supply), ib_ota1_ua (the bias block's current
+* into integ1's IB pin), dx_step_v (the
 * last measured step) and out_cm_err_mv (integ1's mean output common mode
 * minus VCM over the same 4 us).
 * Start: RSTN low for 3 periods (integrators cleared, CMFB at its steady
@@ -37,9 +38,20 @@ RVRP VRPS VREFP 100
 VVRN VRNS 0 0.7
 RVRN VRNS VREFN 100
 
-* bias currents (the bias block's 10 uA into each IB pin)
-IB1 VDDA IB1 10u
-IB2 VDD2 IB2 10u
+* bias: the bias block itself feeds IB1 and IB2 (the shared design review,
+* L9: its copies give 9.06 uA at ss_cold and 11.29 uA at ff_hot, not an ideal
+* 10 uA), on its own supply VDDB so that each integrator's supply current
+* is its own. Its other outputs drive the blocks they drive in the channel:
+* the level shifter (inputs at 0 V, code 128) and the op-amps' input diodes
+* (opamp2s's MB1, w = 10, l = 1).
+VDDB VDDB 0 {vdd}
+VLO LO 0 0
+VHI HI 0 {vdd}
+XBIAS VREFP VREFN IB_LS IU_REF IB_A1 IB_A2 IB_A3 IB1 IB2 VDDB 0 bias
+XLS LO LO LO HI LO LO LO LO LO LO LO LSP LSN IB_LS IU_REF VDDB 0 level_shifter
+XDA1 IB_A1 IB_A1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XDA2 IB_A2 IB_A2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XDA3 IB_A3 IB_A3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * clock: 512 kHz, 0.5 ns edges, 50 ohm
 VCLK CLKS 0 PULSE(0 {vdd} {t0} 0.5n 0.5n {per/2-0.5n} {per})
@@ -66,7 +78,7 @@ XI2 OUTP1 OUTN1 OUTP2 OUTN2 VCM VREFP VREFN P1 P1B P2 P2B P1E P1EB P2E P2EB
 
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
 .control
-save v(outp1) v(outn1) v(outp2) v(outn2) v(p1) v(p2) v(p1e) v(p2e) v(vdda) i(vdda) i(vdd2)
+save v(outp1) v(outn1) v(outp2) v(outn2) v(p1) v(p2) v(p1e) v(p2e) v(vdda) i(vdda) i(vdd2) @m.xbias.xmp4c.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.1n 17.6u 0 0.5n
 let x = v(outp1) - v(outn1)
 let pd1 = v(p1) - v(vdda)/2
@@ -74,6 +86,7 @@ let pd2 = v(p2) - v(vdda)/2
 * operating point checks: integ1 current and output common mode
 meas tran i1_avg avg i(vdda) from=11u to=15u
 meas tran i2_avg avg i(vdd2) from=11u to=15u
+meas tran ib1_avg avg @m.xbias.xmp4c.msky130_fd_pr__pfet_01v8_lvt[id] from=11u to=15u
 meas tran cm1 avg v(outp1) from=11u to=15u
 meas tran cm1n avg v(outn1) from=11u to=15u
 let ped1 = v(p1e) - v(vdda)/2
@@ -103,6 +116,8 @@ echo "t_settle_ns = $&worst"
 echo "dx_step_v = $&step"
 echo "integ1_supply_ua = $&i1_ua"
 echo "integ2_supply_ua = $&i2_ua"
+let ib1_ua = abs(ib1_avg)*1e6
+echo "ib_ota1_ua = $&ib1_ua"
 echo "out_cm_err_mv = $&cm_err_mv"
 .endc
 .end

@@ -3,7 +3,8 @@
 # channel in its working configuration, by Tian's probe, one deck body a
 # block under benches/stability/ (bias: V-to-I and beta multiplier; pgia:
 # A1/A2 differential and common-mode loops at each gain, A3; integ: the
-# OTAs' differential loops and the SC CMFB loops). Each body prints, for
+# differential loops of integ1's and integ2's OTAs; their SC CMFB loops, which
+# are sampled, are shown by a transient common-mode step in the cmfb bench). Each body prints, for
 # each loop, a note line naming it, then pm_deg and gm_db; signoff holds
 # every printed value to the locked rows phase_margin and gain_margin.
 # A body that fails fails the bench: nothing is skipped.
@@ -20,6 +21,25 @@ sed -e 's/^\.subckt bias \(.*\)$/.subckt bias_loops \1 FB FBG NB NBG/' \
     -e 's/^\.ends bias$/.ends bias_loops/' design/bias.spice > "$SIGNOFF_DIR/bias_loops.spice"
 for pat in '^\.subckt bias_loops .* FB FBG NB NBG$' '^XMA da FBG tail ' '^XMN2 nx NBG nr ' '^\.ends bias_loops$'; do
   grep -q "$pat" "$SIGNOFF_DIR/bias_loops.spice" || { echo "stability: bias.spice no longer has the loop nets the split expects ($pat)" >&2; exit 2; }
+done
+# integ1's and integ2's differential loops sit inside each block: split the
+# OTA's inputs from the summing nodes of the block's own netlist (the OTA
+# instance XOTA reads GINP GINN where it read SUMN SUMP) and bring out the
+# summing nodes, the split gates, the CMFB node CMC and VBCM as ports, in
+# integ1_loops and integ2_loops (shared design review, L5: no hand copy)
+for blk in integ1 integ2; do
+  out="$SIGNOFF_DIR/${blk}_loops.spice"
+  sed -e "s/^\.subckt ${blk} \(.*\)$/.subckt ${blk}_loops \1/" \
+      -e 's/^+ DAP DAPB DAN DANB DBP DBPB DBN DBNB RST RSTB IB VDD VSS$/+ DAP DAPB DAN DANB DBP DBPB DBN DBNB RST RSTB IB VDD VSS SUMP SUMN GINP GINN CMC VBCM/' \
+      -e 's/^XOTA SUMN SUMP OUTP OUTN CMC VBCM IB VDD VSS ota_fc /XOTA GINP GINN OUTP OUTN CMC VBCM IB VDD VSS ota_fc /' \
+      -e "s/^\.ends ${blk}$/.ends ${blk}_loops/" \
+      -e '/^\.include ota_fc\.spice$/d' \
+      -e 's/^\.subckt i\([12]\)_tg /.subckt i\1_tgl /' -e 's/^\.ends i\([12]\)_tg$/.ends i\1_tgl/' \
+      -e 's/ i\([12]\)_tg wn=/ i\1_tgl wn=/' "design/${blk}.spice" > "$out"
+  for pat in "^\.subckt ${blk}_loops " ' IB VDD VSS SUMP SUMN GINP GINN CMC VBCM$' '^XOTA GINP GINN OUTP OUTN CMC VBCM IB VDD VSS ota_fc ' "^\.ends ${blk}_loops$"; do
+    grep -q -- "$pat" "$out" || { echo "stability: ${blk}.spice no longer has the loop nets the split expects ($pat)" >&2; exit 2; }
+  done
+  if grep -q '^XOTA SUMN SUMP' "$out"; then echo "stability: ${blk}_loops still has an unsplit OTA" >&2; exit 2; fi
 done
 for b in "${bodies[@]}"; do
   echo "note: stability body $(basename "$b" .sp)"

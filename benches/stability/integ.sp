@@ -1,158 +1,128 @@
-* stability/integ: loop gains of integ1's OTA in its integrating
-* configuration (body for benches/run_deck.sh; no title, no models).
+* stability/integ: the differential loops of integ1's and integ2's OTAs in
+* their working configuration (body for benches/run_deck.sh; no title, no
+* models).
 *
-* The loops are inside integ1, out of a probe's reach, so this body builds a
-* COPY OF INTEG1'S TRANSFER-PHASE NETWORK around one ota_fc (k = 1), with the
-* same kit parts and sizes as design/integ1.spice, phase P2 held on (branch
-* A transferring, branch B sampling):
-*   per side: Ci = 8 x 500 fF (summing node to output); branch A's Cs and
-*   Cdac (4 + 4 units) with their top plate through the on transfer TG
-*   (20/40 um) and their bottom plates through on TGs (10/20 um) to VCM and
-*   VREFP/VREFN; branch B's off transfer TG on the summing node; off reset
-*   TGs; the same estimated wire loads. Load on each output: integ2's
-*   sampling branch (on input TG 4/8 um, 2 x 500 fF, top plate through an
-*   on TG 5/10 um to VCM), the CMFB's Cc (250 fF) and the applied Cr set
-*   (100 fF through two on TGs 1/2 um), the refreshing set's off TG.
-* Two DC helpers exist only in this copy, because the SC network has no DC
-* path (in integ1 the charge on Ci and Cc is set by reset and the clocked
-* CMFB): 1 G across each Ci (a pole near 40 Hz, five decades under the
-* crossover) sets the summing nodes' DC to the outputs', and the CMFB node
-* gets its hold-state level, CMC = VBCM + (Vout_cm - VCM), from a
-* behavioural source through 1 G (a pole near 200 Hz against the ~0.8 pF
-* on CMC). Neither acts at the loops' crossovers.
-* Tian probes (double injection, T = (Tv Ti - 1)/(Tv + Ti + 2)):
-*   loop diff: at both OTA inputs, driven in antiphase;
-*   loop cmfb: at the OTA's CMC gate.
-* Prints per loop: pm_deg (180 + phase of T at |T| = 1) and gm_db (-|T| in
-* dB where the phase of T reaches -180 deg; if it never does up to 10 GHz,
-* the attenuation at the most negative phase, with a note).
+* The netlists are the blocks' own: benches/stability.sh writes
+* integ1_loops.spice and integ2_loops.spice beside this deck from
+* design/integ1.spice and design/integ2.spice, every device as it is, with
+* the OTA's inputs split from the summing nodes (ports SUMP SUMN, the
+* network's side; GINP GINN, the OTA's gates) and CMC and VBCM brought out.
+* The chain is the channel's: the PGIA's output (a bench source at VCM
+* through 100 ohm) into integ1, integ1 into integ2 (its sampling branch is
+* integ1's load), integ2 into the comparator (in precharge, LATCH low). The
+* phases stand still in P2 (P2, P2E high): in each integrator branch A
+* transfers (DAC bit 1) while branch B samples; in P2 integ2's branch B
+* samples integ1's output, as in the running loop. The bias block feeds the
+* OTAs (the shared design review, L9), its other outputs loaded as in the
+* channel.
+*
+* DC helpers, bench elements at the ports only: the switched-capacitor
+* network has no DC path (in the running block the charge on Ci is set by
+* reset, and the CMFB node's level by the clocked CMFB), so 1 G across each
+* Ci (a pole near 40 Hz, five decades under the crossovers) sets each
+* summing node's DC to its output's, and each CMFB node gets its hold-state
+* level, VBCM + (Vout_cm - VCM), through 1 G from a behavioural source (a
+* pole near 200 Hz against the ~0.8 pF on CMC). Neither acts at the
+* crossovers. The CMFB loops themselves are sampled loops, shown by a
+* transient common-mode step on the running blocks (the cmfb bench).
+*
+* Tian probes (double injection, T = (Tv Ti - 1)/(Tv + Ti + 2)) at both
+* OTA inputs, driven in antiphase: loops diff1 (integ1) and diff2 (integ2).
+* Prints per loop: a note naming it, pm_deg (180 + phase of T at |T| = 1)
+* and gm_db (-|T| in dB where the phase of T reaches -180 deg; if it never
+* does up to 10 GHz, the attenuation at the most negative phase, with a
+* note).
+.include integ1_loops.spice
+.include integ2_loops.spice
 
 VDD VDD 0 {vdd}
-VVCM VCM 0 0.9
-VRP VREFP 0 1.1
-VRN VREFN 0 0.7
-IB VDD IB 10u
+VVCM VCMS 0 0.9
+RVCM VCMS VCM 100
+VRP VRPS 0 1.1
+RRP VRPS VREFP 100
+VRN VRNS 0 0.7
+RRN VRNS VREFN 100
+VPG PGS 0 0.9
+RPG PGS PGOUT 100
+VLO LO 0 0
+VHI HI 0 {vdd}
 
-.subckt stb_tg A B EN ENB VDD VSS wn=1 wp=2
-XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends stb_tg
+* bias block and its other loads (level shifter at code 128, op-amp diodes)
+XBIAS VREFP VREFN IB_LS IU_REF IB_A1 IB_A2 IB_A3 IB1 IB2 VDD 0 bias
+XLS LO LO LO HI LO LO LO LO LO LO LO LSP LSN IB_LS IU_REF VDD 0 level_shifter
+XDA1 IB_A1 IB_A1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XDA2 IB_A2 IB_A2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XDA3 IB_A3 IB_A3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* one side of integ1's transfer network (copy), SUM = summing node, OUT =
-* output, RF = the DAC level in transfer
-.subckt stb_side SUM OUT RF VCM K Q VDD VSS
-XCI0 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCI1 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCI2 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCI3 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCI4 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCI5 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCI6 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCI7 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-* DC helper of this copy only (see the header)
-RDC SUM OUT 1G
-XCS0 T B sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCS1 T B sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCS2 T B sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCS3 T B sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCD0 T R sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCD1 T R sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCD2 T R sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCD3 T R sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-* on: transfer TG, Cs bottom to VCM, Cdac bottom to its level
-XSS T SUM VDD VSS VDD VSS stb_tg wn=20 wp=40
-XSB B VCM VDD VSS VDD VSS stb_tg wn=10 wp=20
-XSR R RF VDD VSS VDD VSS stb_tg wn=10 wp=20
-* off: branch B's transfer TG (its top plate on VCM), the reset TGs
-XSSB TB SUM VSS VDD VDD VSS stb_tg wn=20 wp=40
-XSTB TB VCM VDD VSS VDD VSS stb_tg wn=10 wp=20
-XSRS SUM OUT VSS VDD VDD VSS stb_tg wn=10 wp=20
-XSVO OUT VCM VSS VDD VDD VSS stb_tg wn=10 wp=20
-* estimated wire loads, as in integ1
-CWB B VSS 40f
-CWR R VSS 40f
-CWT T VSS 20f
-CWTB TB VSS 20f
-CWS SUM VSS 30f
-CWO OUT VSS 130f
-* integ2's sampling branch on the output
-XSI2 OUT B2 VDD VSS VDD VSS stb_tg wn=4 wp=8
-XC20 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XC21 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XST2 T2 VCM VDD VSS VDD VSS stb_tg wn=5 wp=10
-CWB2 B2 VSS 20f
-CWT2 T2 VSS 10f
-* CMFB: Cc to the CMFB node K, applied Cr set through two on TGs to K,
-* refreshing set's off TG
-XCC K OUT sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCR KR QR sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XSC KR K VDD VSS VDD VSS stb_tg wn=1 wp=2
-XSO QR OUT VDD VSS VDD VSS stb_tg wn=1 wp=2
-XSOF Q OUT VSS VDD VDD VSS stb_tg wn=1 wp=2
-.ends stb_side
+* phases held in P2: P1 P1B P2 P2B P1E P1EB P2E P2EB, branch A's DAC bit 1
+* (DAP high), branch B's DAC off, reset off
+XI1 PGOUT VCM X1P X1N VCM VREFP VREFN LO HI HI LO LO HI HI LO
++ HI LO LO HI LO HI LO HI LO HI IB1 VDD 0 S1P S1N G1P G1N CM1 VB1 integ1_loops
+XI2 X1P X1N X2P X2N VCM VREFP VREFN LO HI HI LO LO HI HI LO
++ HI LO LO HI LO HI LO HI LO HI IB2 VDD 0 S2P S2N G2P G2N CM2 VB2 integ2_loops
+XCMP X2P X2N LO HI Q QB VDD 0 comparator
 
-XP SUMP OUTP VREFP VCM CMN QP VDD 0 stb_side
-XN SUMN OUTN VREFN VCM CMN QN VDD 0 stb_side
-* the refreshing sets' caps (K side on VBCM, Q side on VCM)
-XCRFP KFP QP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XCRFN KFN QN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XSKFP KFP VBCM VDD 0 VDD 0 stb_tg wn=1 wp=2
-XSKFN KFN VBCM VDD 0 VDD 0 stb_tg wn=1 wp=2
-CWCMC CMN 0 10f
-* DC helper of this copy only: hold-state level of the CMFB node
-ECMH CMH 0 value={v(VBCM) + (v(OUTP) + v(OUTN))/2 - 0.9}
-RCMH CMH CMN 1G
+* DC helpers (see the header)
+RD1P S1P X1P 1G
+RD1N S1N X1N 1G
+RD2P S2P X2P 1G
+RD2N S2N X2N 1G
+ECH1 CH1 0 value={v(VB1) + (v(X1P) + v(X1N))/2 - 0.9}
+RCH1 CH1 CM1 1G
+ECH2 CH2 0 value={v(VB2) + (v(X2P) + v(X2N))/2 - 0.9}
+RCH2 CH2 CM2 1G
 
-* probes: V source from the network (driver) to the OTA input (load), the
-* current injected at the load side node
-VPP SUMP XPP 0 ac 0
-VZP XPP GINN 0
-IPP 0 XPP 0 ac 0
-VPN SUMN XPN 0 ac 0
-VZN XPN GINP 0
-IPN 0 XPN 0 ac 0
-VPC CMN XPC 0 ac 0
-VZC XPC GCMC 0
-IPC 0 XPC 0 ac 0
-
-XOTA GINP GINN OUTP OUTN GCMC VBCM IB VDD 0 ota_fc k=1
+* probes: V source from the network (summing node) to the OTA gate, the
+* current injected at the gate side. OTA INP = SUMN's gate (G?N), INN = SUMP's
+VP1P S1P Y1P 0 ac 0
+VZ1P Y1P G1N 0
+IP1P 0 Y1P 0 ac 0
+VP1N S1N Y1N 0 ac 0
+VZ1N Y1N G1P 0
+IP1N 0 Y1N 0 ac 0
+VP2P S2P Y2P 0 ac 0
+VZ2P Y2P G2N 0
+IP2P 0 Y2P 0 ac 0
+VP2N S2N Y2N 0 ac 0
+VZ2N Y2N G2P 0
+IP2N 0 Y2N 0 ac 0
 
 .control
 op
-echo "note: op: outp $&v(outp) outn $&v(outn) sump $&v(sump) cmc $&v(gcmc) vbcm $&v(vbcm)"
-* loop diff: voltage injection in antiphase, then current injection
-alter vpp ac=1
-alter vpn ac=-1
+let x1cm = (v(x1p) + v(x1n))/2
+let x2cm = (v(x2p) + v(x2n))/2
+let ib1_v = v(ib1)
+echo "note: op: integ1 out cm $&x1cm V, integ2 out cm $&x2cm V, IB1 pin $&ib1_v V"
+* integ1: voltage injection in antiphase, then current injection
+alter vp1p ac=1
+alter vp1n ac=-1
 ac dec 40 1 10G
-alter vpp ac=0
-alter vpn ac=0
-alter ipp ac=1
-alter ipn ac=-1
+alter vp1p ac=0
+alter vp1n ac=0
+alter ip1p ac=1
+alter ip1n ac=-1
 ac dec 40 1 10G
-alter ipp ac=0
-alter ipn ac=0
-* loop cmfb
-alter vpc ac=1
+alter ip1p ac=0
+alter ip1n ac=0
+* integ2
+alter vp2p ac=1
+alter vp2n ac=-1
 ac dec 40 1 10G
-alter vpc ac=0
-alter ipc ac=1
+alter vp2p ac=0
+alter vp2n ac=0
+alter ip2p ac=1
+alter ip2n ac=-1
 ac dec 40 1 10G
-let tv_d = -(ac1.v(sump) - ac1.v(sumn))/(ac1.v(ginn) - ac1.v(ginp))
-let ti_d = -(ac2.i(vpp) - ac2.i(vpn))/(ac2.i(vzp) - ac2.i(vzn))
-let t_d = (tv_d*ti_d - 1)/(tv_d + ti_d + 2)
-let tv_c = -ac3.v(cmn)/ac3.v(gcmc)
-let ti_c = -ac4.i(vpc)/ac4.i(vzc)
-let t_c = (tv_c*ti_c - 1)/(tv_c + ti_c + 2)
+let tv_1 = -(ac1.v(s1p) - ac1.v(s1n))/(ac1.v(g1n) - ac1.v(g1p))
+let ti_1 = -(ac2.i(vp1p) - ac2.i(vp1n))/(ac2.i(vz1p) - ac2.i(vz1n))
+let t_1 = (tv_1*ti_1 - 1)/(tv_1 + ti_1 + 2)
+let tv_2 = -(ac3.v(s2p) - ac3.v(s2n))/(ac3.v(g2n) - ac3.v(g2p))
+let ti_2 = -(ac4.i(vp2p) - ac4.i(vp2n))/(ac4.i(vz2p) - ac4.i(vz2n))
+let t_2 = (tv_2*ti_2 - 1)/(tv_2 + ti_2 + 2)
 setplot ac4
 let f = frequency
-let nloop = 0
-foreach lp d c
-  if nloop = 0
-    echo "note: loop diff"
-  else
-    echo "note: loop cmfb"
-  end
-  let nloop = nloop + 1
+foreach lp 1 2
+  echo "note: loop diff$lp"
   let tdb = db(t_$lp)
   let tph = 180/pi*cph(t_$lp)
   let a0 = tdb[0]
