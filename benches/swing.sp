@@ -1,0 +1,141 @@
+swing: the integrators' peak swing against their OTAs' linear range
+* The modulator alone, as in the channel: clkgen, integ1, integ2 (Ci = 4 pF,
+* a2 = 0.25), the comparator closing the loop through clkgen's DAC drivers,
+* the bias block's currents; the input is the PGIA's output at full scale,
+* VCM + 0.2 V, where the loop's states swing widest (the shared design
+* review, L8: with a2 = 0.5, X2 reached +0.57 V differential at tt with
+* +150 mV in, and the OTA's cascodes left saturation at 1.62 V). One sign
+* is run: the blocks are symmetric, so the other sign stresses the
+* opposite side's devices of the same kind.
+* Run from RSTN's release for 56 periods (112 bits). Prints:
+*   x1_peak_mv, x2_peak_mv   largest |OUTP - VCM| or |OUTN - VCM| of each
+*                            integrator (per side)
+*   x1d_peak_mv, x2d_peak_mv largest |OUTP - OUTN|
+*   ota1_margin_mv, ota2_margin_mv  the least Vds - Vdsat over the run of
+*                            each OTA's tail, folding sources, cascodes and
+*                            sinks: the output stays in the OTA's linear
+*                            range while these stay positive
+* Device probes: run on the schematic (signoff sim --schematic), as the
+* crossings configuration does; an extracted block's devices are renamed.
+.param per=1953.125n
+.param t0=10n
+VDDA VDDA 0 {vdd}
+VDDD VDDD 0 {vdd}
+VVCM VCMS 0 0.9
+RVCM VCMS VCM 100
+VVRP VRPS 0 1.1
+RVRP VRPS VREFP 100
+VVRN VRNS 0 0.7
+RVRN VRNS VREFN 100
+VLO LO 0 0
+VHI HI 0 {vdd}
+XBIAS VREFP VREFN IB_LS IU_REF IB_A1 IB_A2 IB_A3 IB1 IB2 VDDA 0 bias
+XLS LO LO LO HI LO LO LO LO LO LO LO LSP LSN IB_LS IU_REF VDDA 0 level_shifter
+XDA1 IB_A1 IB_A1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XDA2 IB_A2 IB_A2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XDA3 IB_A3 IB_A3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* clock 512 kHz, 0.5 ns edges, 50 ohm; RSTN low for 3 periods
+VCLK CLKS 0 PULSE(0 {vdd} {t0} 0.5n 0.5n {per/2-0.5n} {per})
+RCLK CLKS CLK 50
+VRSTN RSTNS 0 PWL(0 0 {t0+3*per+5n} 0 {t0+3*per+6n} {vdd})
+RRSTN RSTNS RSTN 50
+* input: the PGIA's output at full scale, VCM + 0.2 V (+200 mV at gain 1),
+* through its 100 ohm
+VVIP VIPS 0 1.1
+RVIP VIPS VIP 100
+
+XCK CLK RSTN Q 0 0 P1 P1B P2 P2B P1E P1EB P2E P2EB DAP DAPB DAN DANB DBP DBPB
++ DBN DBNB LATCH RST RSTB BS D1 D0 S1 S8 S64 S1B S8B S64B VDDD 0 clkgen
+XI1 VIP VCM OUTP1 OUTN1 VCM VREFP VREFN P1 P1B P2 P2B P1E P1EB P2E P2EB
++ DAP DAPB DAN DANB DBP DBPB DBN DBNB RST RSTB IB1 VDDA 0 integ1
+XI2 OUTP1 OUTN1 OUTP2 OUTN2 VCM VREFP VREFN P1 P1B P2 P2B P1E P1EB P2E P2EB
++ DAP DAPB DAN DANB DBP DBPB DBN DBNB RST RSTB IB2 VDDA 0 integ2
+XCMP OUTP2 OUTN2 LATCH RSTB Q QB VDDD 0 comparator
+
+.options method=gear
+.control
+option klu
+save v(outp1) v(outn1) v(outp2) v(outn2) v(vcm)
+save @m.xi1.xota.xm0.msky130_fd_pr__nfet_01v8[vds] @m.xi1.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xi1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xi1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xi1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xi1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xi1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xi1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xi1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xi1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xi1.xota.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xi1.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xi1.xota.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xi1.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xi1.xota.xm9.msky130_fd_pr__nfet_01v8[vds] @m.xi1.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xi1.xota.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xi1.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xi2.xota.xm0.msky130_fd_pr__nfet_01v8[vds] @m.xi2.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xi2.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xi2.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xi2.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xi2.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xi2.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xi2.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xi2.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xi2.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xi2.xota.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xi2.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xi2.xota.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xi2.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xi2.xota.xm9.msky130_fd_pr__nfet_01v8[vds] @m.xi2.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xi2.xota.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xi2.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+tran 1n 115u 0 2n
+* from 12 us (three periods after RSTN's release) to the end
+let n0 = 0
+let tt = time
+let k = 0
+while tt[k] < 12e-6
+  let k = k + 1
+end
+let n0 = k
+let nend = length(tt) - 1
+let x1s = max(abs(v(outp1)[n0,nend] - v(vcm)[n0,nend]), abs(v(outn1)[n0,nend] - v(vcm)[n0,nend]))
+let x2s = max(abs(v(outp2)[n0,nend] - v(vcm)[n0,nend]), abs(v(outn2)[n0,nend] - v(vcm)[n0,nend]))
+let x1d = abs(v(outp1)[n0,nend] - v(outn1)[n0,nend])
+let x2d = abs(v(outp2)[n0,nend] - v(outn2)[n0,nend])
+let x1_peak_mv = vecmax(x1s)*1e3
+let x2_peak_mv = vecmax(x2s)*1e3
+let x1d_peak_mv = vecmax(x1d)*1e3
+let x2d_peak_mv = vecmax(x2d)*1e3
+let m_xm0 = vecmin(abs(@m.xi1.xota.xm0.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi1.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
+echo "note: xi1 xm0 least Vds - Vdsat $&m_xm0 mV"
+let m_xm3 = vecmin(abs(@m.xi1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
+echo "note: xi1 xm3 least Vds - Vdsat $&m_xm3 mV"
+let m_xm4 = vecmin(abs(@m.xi1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
+echo "note: xi1 xm4 least Vds - Vdsat $&m_xm4 mV"
+let m_xm5 = vecmin(abs(@m.xi1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
+echo "note: xi1 xm5 least Vds - Vdsat $&m_xm5 mV"
+let m_xm6 = vecmin(abs(@m.xi1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
+echo "note: xi1 xm6 least Vds - Vdsat $&m_xm6 mV"
+let m_xm7 = vecmin(abs(@m.xi1.xota.xm7.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi1.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
+echo "note: xi1 xm7 least Vds - Vdsat $&m_xm7 mV"
+let m_xm8 = vecmin(abs(@m.xi1.xota.xm8.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi1.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
+echo "note: xi1 xm8 least Vds - Vdsat $&m_xm8 mV"
+let m_xm9 = vecmin(abs(@m.xi1.xota.xm9.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi1.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
+echo "note: xi1 xm9 least Vds - Vdsat $&m_xm9 mV"
+let m_xm10 = vecmin(abs(@m.xi1.xota.xm10.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi1.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
+echo "note: xi1 xm10 least Vds - Vdsat $&m_xm10 mV"
+let ota1_margin_mv = min(min(min(m_xm0, m_xm3), min(m_xm4, m_xm5)), min(min(m_xm6, m_xm7), min(min(m_xm8, m_xm9), m_xm10)))
+let m_xm0 = vecmin(abs(@m.xi2.xota.xm0.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi2.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
+echo "note: xi2 xm0 least Vds - Vdsat $&m_xm0 mV"
+let m_xm3 = vecmin(abs(@m.xi2.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi2.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
+echo "note: xi2 xm3 least Vds - Vdsat $&m_xm3 mV"
+let m_xm4 = vecmin(abs(@m.xi2.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi2.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
+echo "note: xi2 xm4 least Vds - Vdsat $&m_xm4 mV"
+let m_xm5 = vecmin(abs(@m.xi2.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi2.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
+echo "note: xi2 xm5 least Vds - Vdsat $&m_xm5 mV"
+let m_xm6 = vecmin(abs(@m.xi2.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi2.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
+echo "note: xi2 xm6 least Vds - Vdsat $&m_xm6 mV"
+let m_xm7 = vecmin(abs(@m.xi2.xota.xm7.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi2.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
+echo "note: xi2 xm7 least Vds - Vdsat $&m_xm7 mV"
+let m_xm8 = vecmin(abs(@m.xi2.xota.xm8.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi2.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
+echo "note: xi2 xm8 least Vds - Vdsat $&m_xm8 mV"
+let m_xm9 = vecmin(abs(@m.xi2.xota.xm9.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi2.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
+echo "note: xi2 xm9 least Vds - Vdsat $&m_xm9 mV"
+let m_xm10 = vecmin(abs(@m.xi2.xota.xm10.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi2.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
+echo "note: xi2 xm10 least Vds - Vdsat $&m_xm10 mV"
+let ota2_margin_mv = min(min(min(m_xm0, m_xm3), min(m_xm4, m_xm5)), min(min(m_xm6, m_xm7), min(min(m_xm8, m_xm9), m_xm10)))
+echo "x1_peak_mv = $&x1_peak_mv"
+echo "x2_peak_mv = $&x2_peak_mv"
+echo "x1d_peak_mv = $&x1d_peak_mv"
+echo "x2d_peak_mv = $&x2d_peak_mv"
+echo "ota1_margin_mv = $&ota1_margin_mv"
+echo "ota2_margin_mv = $&ota2_margin_mv"
+.endc
+.end
