@@ -6,6 +6,7 @@
 #                 configuration (the README's test command; CI runs it)
 #   make test     the project's own tests alone
 #   make sim B=bench C=corner   one bench at one corner while designing
+#   make crossings  the crossings, once, outside CI (doc/crossings.md)
 #
 # Nothing here is compiled: the circuits are SPICE subcircuits simulated by
 # ngspice through signoff. Results land under build/ (never committed).
@@ -16,7 +17,7 @@ CONFIGS := signoff/heitrim.toml
 B ?= dc
 C ?= tt
 
-.PHONY: dc check test signoff sim clean
+.PHONY: dc check test signoff sim crossings clean
 
 dc:
 	$(SIGNOFF) sim signoff/heitrim.toml dc --corner tt
@@ -35,3 +36,9 @@ sim:
 
 clean:
 	rm -rf build
+
+# The crossings (specification, section 6): each block's shortest bench at
+# the corners that the ranges allow beyond the locked three, once, outside
+# CI, on the schematic; the record is doc/crossings.md.
+crossings:
+	$(SIGNOFF) run crossings/crossings.toml

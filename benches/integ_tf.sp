@@ -17,7 +17,7 @@
 *   dx0_mv = (dX(S1) + dX(S3))/2: the step with no input and no net DAC
 *   (offset and charge injection), in mV
 * VREFP - VREFN is read at the pins, behind the bench's 100 ohm.
-* Nominal: a1 = Cs/Ci = 0.5, DAC step Cdac/Ci = 0.5 (design values).
+* Nominal: a1 = Cs/Ci = 0.25, DAC step Cdac/Ci = 0.25 (design values).
 * Printed: a1_a, a1_b, a1_diff_ppm (A - B, ppm of the mean), dac_a, dac_b
 * (mean of Y = 1 and Y = 0), dac_diff_ppm (A - B), dac_y_diff_ppm (Y = 1
 * minus Y = 0, both branches), dx0_mv_a, dx0_mv_b, out_cm_err_mv (worst

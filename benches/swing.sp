@@ -9,12 +9,12 @@ swing: the integrators' peak swing against their OTAs' linear range
 * opposite side's devices of the same kind.
 * Run from RSTN's release for 56 periods (112 bits). Prints:
 *   x1_peak_mv, x2_peak_mv   largest |OUTP - VCM| or |OUTN - VCM| of each
-*                            integrator (per side)
-*   x1d_peak_mv, x2d_peak_mv largest |OUTP - OUTN|
-*   ota1_margin_mv, ota2_margin_mv  the least Vds - Vdsat over the run of
-*                            each OTA's tail, folding sources, cascodes and
-*                            sinks: the output stays in the OTA's linear
-*                            range while these stay positive
+*                            integrator (per side), at the half periods' ends
+*   x1d_peak_mv, x2d_peak_mv largest |OUTP - OUTN| there
+*   ota1_margin_mv, ota2_margin_mv  the least Vds - Vdsat there of each
+*                            OTA's tail, folding sources, cascodes and
+*                            sinks: the settled output lies in the OTA's
+*                            linear range while these stay positive
 * Device probes: run on the schematic (signoff sim --schematic), as the
 * crossings configuration does; an extracted block's devices are renamed.
 .param per=1953.125n
@@ -40,9 +40,10 @@ VCLK CLKS 0 PULSE(0 {vdd} {t0} 0.5n 0.5n {per/2-0.5n} {per})
 RCLK CLKS CLK 50
 VRSTN RSTNS 0 PWL(0 0 {t0+3*per+5n} 0 {t0+3*per+6n} {vdd})
 RRSTN RSTNS RSTN 50
-* input: the PGIA's output at full scale, VCM + 0.2 V (+200 mV at gain 1),
-* through its 100 ohm
-VVIP VIPS 0 1.1
+* input: the PGIA's output at full scale, VCM + vsig with vsig = 0.2 V
+* (+200 mV at gain 1), through its 100 ohm
+.param vsig=0.2
+VVIP VIPS 0 {0.9+vsig}
 RVIP VIPS VIP 100
 
 XCK CLK RSTN Q 0 0 P1 P1B P2 P2B P1E P1EB P2E P2EB DAP DAPB DAN DANB DBP DBPB
@@ -76,61 +77,106 @@ save @m.xi2.xota.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xi2.xota.xm8.msky130_fd_pr
 save @m.xi2.xota.xm9.msky130_fd_pr__nfet_01v8[vds] @m.xi2.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xi2.xota.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xi2.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]
 tran 1n 115u 0 2n
-* from 12 us (three periods after RSTN's release) to the end
-let n0 = 0
-let tt = time
-let k = 0
-while tt[k] < 12e-6
+* each integrator's settled state: at the end of every half period, 30 ns
+* before each CLK edge (the phases' edges and the transfer's first
+* nanoseconds, where the OTA slews, belong to the settling row), from the
+* edge at 12 us (three periods after RSTN's release) to the end; the
+* waveforms are first put on a 1 ns grid
+let g_xi1_xm0 = (abs(@m.xi1.xota.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi1.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let g_xi1_xm3 = (abs(@m.xi1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let g_xi1_xm4 = (abs(@m.xi1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let g_xi1_xm5 = (abs(@m.xi1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let g_xi1_xm6 = (abs(@m.xi1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let g_xi1_xm7 = (abs(@m.xi1.xota.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi1.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let g_xi1_xm8 = (abs(@m.xi1.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi1.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let g_xi1_xm9 = (abs(@m.xi1.xota.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi1.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let g_xi1_xm10 = (abs(@m.xi1.xota.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi1.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let g_xi2_xm0 = (abs(@m.xi2.xota.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let g_xi2_xm3 = (abs(@m.xi2.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi2.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let g_xi2_xm4 = (abs(@m.xi2.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi2.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let g_xi2_xm5 = (abs(@m.xi2.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi2.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let g_xi2_xm6 = (abs(@m.xi2.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xi2.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let g_xi2_xm7 = (abs(@m.xi2.xota.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let g_xi2_xm8 = (abs(@m.xi2.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let g_xi2_xm9 = (abs(@m.xi2.xota.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let g_xi2_xm10 = (abs(@m.xi2.xota.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xi2.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+linearize v(outp1) v(outn1) v(outp2) v(outn2) v(vcm) g_xi1_xm0 g_xi1_xm3 g_xi1_xm4 g_xi1_xm5 g_xi1_xm6 g_xi1_xm7 g_xi1_xm8 g_xi1_xm9 g_xi1_xm10 g_xi2_xm0 g_xi2_xm3 g_xi2_xm4 g_xi2_xm5 g_xi2_xm6 g_xi2_xm7 g_xi2_xm8 g_xi2_xm9 g_xi2_xm10
+let per = 1953.125e-9
+let t0 = 10e-9
+let x1_peak_mv = 0
+let x2_peak_mv = 0
+let x1d_peak_mv = 0
+let x2d_peak_mv = 0
+let m_xi1_xm0 = 1000
+let m_xi1_xm3 = 1000
+let m_xi1_xm4 = 1000
+let m_xi1_xm5 = 1000
+let m_xi1_xm6 = 1000
+let m_xi1_xm7 = 1000
+let m_xi1_xm8 = 1000
+let m_xi1_xm9 = 1000
+let m_xi1_xm10 = 1000
+let m_xi2_xm0 = 1000
+let m_xi2_xm3 = 1000
+let m_xi2_xm4 = 1000
+let m_xi2_xm5 = 1000
+let m_xi2_xm6 = 1000
+let m_xi2_xm7 = 1000
+let m_xi2_xm8 = 1000
+let m_xi2_xm9 = 1000
+let m_xi2_xm10 = 1000
+let k = 12
+let nsamp = 0
+while t0 + k*per/2 - 30e-9 < 114.9e-6
+  let i = floor((t0 + k*per/2 - 30e-9)/1e-9 + 0.5)
+  let a = max(abs(v(outp1)[i] - v(vcm)[i]), abs(v(outn1)[i] - v(vcm)[i]))*1e3
+  let x1_peak_mv = max(x1_peak_mv, a)
+  let a = max(abs(v(outp2)[i] - v(vcm)[i]), abs(v(outn2)[i] - v(vcm)[i]))*1e3
+  let x2_peak_mv = max(x2_peak_mv, a)
+  let x1d_peak_mv = max(x1d_peak_mv, abs(v(outp1)[i] - v(outn1)[i])*1e3)
+  let x2d_peak_mv = max(x2d_peak_mv, abs(v(outp2)[i] - v(outn2)[i])*1e3)
+  let m_xi1_xm0 = min(m_xi1_xm0, g_xi1_xm0[i])
+  let m_xi1_xm3 = min(m_xi1_xm3, g_xi1_xm3[i])
+  let m_xi1_xm4 = min(m_xi1_xm4, g_xi1_xm4[i])
+  let m_xi1_xm5 = min(m_xi1_xm5, g_xi1_xm5[i])
+  let m_xi1_xm6 = min(m_xi1_xm6, g_xi1_xm6[i])
+  let m_xi1_xm7 = min(m_xi1_xm7, g_xi1_xm7[i])
+  let m_xi1_xm8 = min(m_xi1_xm8, g_xi1_xm8[i])
+  let m_xi1_xm9 = min(m_xi1_xm9, g_xi1_xm9[i])
+  let m_xi1_xm10 = min(m_xi1_xm10, g_xi1_xm10[i])
+  let m_xi2_xm0 = min(m_xi2_xm0, g_xi2_xm0[i])
+  let m_xi2_xm3 = min(m_xi2_xm3, g_xi2_xm3[i])
+  let m_xi2_xm4 = min(m_xi2_xm4, g_xi2_xm4[i])
+  let m_xi2_xm5 = min(m_xi2_xm5, g_xi2_xm5[i])
+  let m_xi2_xm6 = min(m_xi2_xm6, g_xi2_xm6[i])
+  let m_xi2_xm7 = min(m_xi2_xm7, g_xi2_xm7[i])
+  let m_xi2_xm8 = min(m_xi2_xm8, g_xi2_xm8[i])
+  let m_xi2_xm9 = min(m_xi2_xm9, g_xi2_xm9[i])
+  let m_xi2_xm10 = min(m_xi2_xm10, g_xi2_xm10[i])
+  let nsamp = nsamp + 1
   let k = k + 1
 end
-let n0 = k
-let nend = length(tt) - 1
-let x1s = max(abs(v(outp1)[n0,nend] - v(vcm)[n0,nend]), abs(v(outn1)[n0,nend] - v(vcm)[n0,nend]))
-let x2s = max(abs(v(outp2)[n0,nend] - v(vcm)[n0,nend]), abs(v(outn2)[n0,nend] - v(vcm)[n0,nend]))
-let x1d = abs(v(outp1)[n0,nend] - v(outn1)[n0,nend])
-let x2d = abs(v(outp2)[n0,nend] - v(outn2)[n0,nend])
-let x1_peak_mv = vecmax(x1s)*1e3
-let x2_peak_mv = vecmax(x2s)*1e3
-let x1d_peak_mv = vecmax(x1d)*1e3
-let x2d_peak_mv = vecmax(x2d)*1e3
-let m_xm0 = vecmin(abs(@m.xi1.xota.xm0.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi1.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
-echo "note: xi1 xm0 least Vds - Vdsat $&m_xm0 mV"
-let m_xm3 = vecmin(abs(@m.xi1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
-echo "note: xi1 xm3 least Vds - Vdsat $&m_xm3 mV"
-let m_xm4 = vecmin(abs(@m.xi1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
-echo "note: xi1 xm4 least Vds - Vdsat $&m_xm4 mV"
-let m_xm5 = vecmin(abs(@m.xi1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
-echo "note: xi1 xm5 least Vds - Vdsat $&m_xm5 mV"
-let m_xm6 = vecmin(abs(@m.xi1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
-echo "note: xi1 xm6 least Vds - Vdsat $&m_xm6 mV"
-let m_xm7 = vecmin(abs(@m.xi1.xota.xm7.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi1.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
-echo "note: xi1 xm7 least Vds - Vdsat $&m_xm7 mV"
-let m_xm8 = vecmin(abs(@m.xi1.xota.xm8.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi1.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
-echo "note: xi1 xm8 least Vds - Vdsat $&m_xm8 mV"
-let m_xm9 = vecmin(abs(@m.xi1.xota.xm9.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi1.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
-echo "note: xi1 xm9 least Vds - Vdsat $&m_xm9 mV"
-let m_xm10 = vecmin(abs(@m.xi1.xota.xm10.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi1.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
-echo "note: xi1 xm10 least Vds - Vdsat $&m_xm10 mV"
-let ota1_margin_mv = min(min(min(m_xm0, m_xm3), min(m_xm4, m_xm5)), min(min(m_xm6, m_xm7), min(min(m_xm8, m_xm9), m_xm10)))
-let m_xm0 = vecmin(abs(@m.xi2.xota.xm0.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi2.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
-echo "note: xi2 xm0 least Vds - Vdsat $&m_xm0 mV"
-let m_xm3 = vecmin(abs(@m.xi2.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi2.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
-echo "note: xi2 xm3 least Vds - Vdsat $&m_xm3 mV"
-let m_xm4 = vecmin(abs(@m.xi2.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi2.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
-echo "note: xi2 xm4 least Vds - Vdsat $&m_xm4 mV"
-let m_xm5 = vecmin(abs(@m.xi2.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi2.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
-echo "note: xi2 xm5 least Vds - Vdsat $&m_xm5 mV"
-let m_xm6 = vecmin(abs(@m.xi2.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds][n0,nend]) - abs(@m.xi2.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat][n0,nend]))*1e3
-echo "note: xi2 xm6 least Vds - Vdsat $&m_xm6 mV"
-let m_xm7 = vecmin(abs(@m.xi2.xota.xm7.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi2.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
-echo "note: xi2 xm7 least Vds - Vdsat $&m_xm7 mV"
-let m_xm8 = vecmin(abs(@m.xi2.xota.xm8.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi2.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
-echo "note: xi2 xm8 least Vds - Vdsat $&m_xm8 mV"
-let m_xm9 = vecmin(abs(@m.xi2.xota.xm9.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi2.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
-echo "note: xi2 xm9 least Vds - Vdsat $&m_xm9 mV"
-let m_xm10 = vecmin(abs(@m.xi2.xota.xm10.msky130_fd_pr__nfet_01v8[vds][n0,nend]) - abs(@m.xi2.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat][n0,nend]))*1e3
-echo "note: xi2 xm10 least Vds - Vdsat $&m_xm10 mV"
-let ota2_margin_mv = min(min(min(m_xm0, m_xm3), min(m_xm4, m_xm5)), min(min(m_xm6, m_xm7), min(min(m_xm8, m_xm9), m_xm10)))
+echo "note: $&nsamp half-period ends read"
+echo "note: xi1 xm0 least Vds - Vdsat $&m_xi1_xm0 mV"
+echo "note: xi1 xm3 least Vds - Vdsat $&m_xi1_xm3 mV"
+echo "note: xi1 xm4 least Vds - Vdsat $&m_xi1_xm4 mV"
+echo "note: xi1 xm5 least Vds - Vdsat $&m_xi1_xm5 mV"
+echo "note: xi1 xm6 least Vds - Vdsat $&m_xi1_xm6 mV"
+echo "note: xi1 xm7 least Vds - Vdsat $&m_xi1_xm7 mV"
+echo "note: xi1 xm8 least Vds - Vdsat $&m_xi1_xm8 mV"
+echo "note: xi1 xm9 least Vds - Vdsat $&m_xi1_xm9 mV"
+echo "note: xi1 xm10 least Vds - Vdsat $&m_xi1_xm10 mV"
+let ota1_margin_mv = min(min(min(min(min(min(min(min(m_xi1_xm0, m_xi1_xm3), m_xi1_xm4), m_xi1_xm5), m_xi1_xm6), m_xi1_xm7), m_xi1_xm8), m_xi1_xm9), m_xi1_xm10)
+echo "note: xi2 xm0 least Vds - Vdsat $&m_xi2_xm0 mV"
+echo "note: xi2 xm3 least Vds - Vdsat $&m_xi2_xm3 mV"
+echo "note: xi2 xm4 least Vds - Vdsat $&m_xi2_xm4 mV"
+echo "note: xi2 xm5 least Vds - Vdsat $&m_xi2_xm5 mV"
+echo "note: xi2 xm6 least Vds - Vdsat $&m_xi2_xm6 mV"
+echo "note: xi2 xm7 least Vds - Vdsat $&m_xi2_xm7 mV"
+echo "note: xi2 xm8 least Vds - Vdsat $&m_xi2_xm8 mV"
+echo "note: xi2 xm9 least Vds - Vdsat $&m_xi2_xm9 mV"
+echo "note: xi2 xm10 least Vds - Vdsat $&m_xi2_xm10 mV"
+let ota2_margin_mv = min(min(min(min(min(min(min(min(m_xi2_xm0, m_xi2_xm3), m_xi2_xm4), m_xi2_xm5), m_xi2_xm6), m_xi2_xm7), m_xi2_xm8), m_xi2_xm9), m_xi2_xm10)
 echo "x1_peak_mv = $&x1_peak_mv"
 echo "x2_peak_mv = $&x2_peak_mv"
 echo "x1d_peak_mv = $&x1d_peak_mv"

@@ -1,13 +1,14 @@
 * integ2: double-sampled, fully differential switched-capacitor integrator
 * of the Heitrim modulator, with its folded-cascode OTA (design/ota_fc.spice,
 * k = 0.5) and switched-capacitor common-mode feedback.
-* integ2: Cs = Cdac = 1 pF, Ci = 4 pF per side (a2 = b2 = 0.25); its
-* sampling branch is integ1's load. Ci is twice the plan's first 2 pF (the
-* shared design review, L8): with a2 = 0.5, X2 reached +0.57 V differential
-* at tt and +0.76 V at ff_hot with +150 mV in, past the OTA's linear range at
-* 1.62 V. Scaling a2 and b2 together halves X2 and leaves the loop's noise
-* transfer unchanged (b2 = 2 a1 a2 still holds for a 1-bit quantiser, whose
-* gain is free). Half the OTA (k = 0.5) and half the switches of
+* integ2: Cs = 1 pF, Cdac = 0.5 pF, Ci = 4 pF per side (a2 = 0.25,
+* b2 = 0.125); its sampling branch is integ1's load. The plan's a2 = b2 = 0.5
+* (Ci = 2 pF) let X2 reach +0.57 V differential at tt and +0.76 V at
+* ff_hot with +150 mV in, past the OTA's linear range at 1.62 V (the shared
+* design review, L8). With integ1 at a1 = b1 = 0.25 the loop keeps its
+* noise transfer when b2 = 2 a2 b1 (a 1-bit quantiser's gain is free), so
+* a2 = 0.25 and b2 = 0.125 make X2 a quarter of the plan's, and Cs = 1 pF
+* keeps integ1's load as it was. Half the OTA (k = 0.5) and half the switches of
 * integ1 for the same time constants at half the capacitance, except the
 * input switch, which is integ1's load and sized for integ1's settling.
 *
@@ -85,9 +86,8 @@ XOTA SUMN SUMP OUTP OUTN CMC VBCM IB VDD VSS ota_fc k=0.5
 * SAP: 2 units of 500 fF; top = TAP, bottom = BAP; Cs = 1 pF
 XCSAP_0 TAP BAP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCSAP_1 TAP BAP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-* DAP: 2 units of 500 fF; top = TAP, bottom = RAP; Cdac = 1 pF, top shared with Cs
+* DAP: 1 unit of 500 fF; top = TAP, bottom = RAP; Cdac = 0.5 pF, top shared with Cs
 XCDAP_0 TAP RAP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCDAP_1 TAP RAP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 * input switch: it has the whole sampling phase (P1) to settle, but in integ2
 * it is integ1's load in integ1's transfer: its resistance in series with
 * Cs makes a doublet in integ1's loop, so it is not minimum
@@ -105,15 +105,14 @@ XSNAP RAP VREFN DAN DANB VDD VSS i2_tg wn=5 wp=10
 * pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSAP TAP SUMP P2 P2B VDD VSS i2_tg wn=10 wp=20
 CWAPB BAP VSS 20f
-CWAPR RAP VSS 20f
+CWAPR RAP VSS 15f
 CWAPT TAP VSS 10f
 * side N
 * SAN: 2 units of 500 fF; top = TAN, bottom = BAN; Cs = 1 pF
 XCSAN_0 TAN BAN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCSAN_1 TAN BAN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-* DAN: 2 units of 500 fF; top = TAN, bottom = RAN; Cdac = 1 pF, top shared with Cs
+* DAN: 1 unit of 500 fF; top = TAN, bottom = RAN; Cdac = 0.5 pF, top shared with Cs
 XCDAN_0 TAN RAN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCDAN_1 TAN RAN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 * input switch: it has the whole sampling phase (P1) to settle, but in integ2
 * it is integ1's load in integ1's transfer: its resistance in series with
 * Cs makes a doublet in integ1's loop, so it is not minimum
@@ -131,7 +130,7 @@ XSNAN RAN VREFP DAN DANB VDD VSS i2_tg wn=5 wp=10
 * pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSAN TAN SUMN P2 P2B VDD VSS i2_tg wn=10 wp=20
 CWANB BAN VSS 20f
-CWANR RAN VSS 20f
+CWANR RAN VSS 15f
 CWANT TAN VSS 10f
 
 * ---- branch B: samples in P2, transfers in P1 (DAC: DBP/DBN) ----
@@ -139,9 +138,8 @@ CWANT TAN VSS 10f
 * SBP: 2 units of 500 fF; top = TBP, bottom = BBP; Cs = 1 pF
 XCSBP_0 TBP BBP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCSBP_1 TBP BBP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-* DBP: 2 units of 500 fF; top = TBP, bottom = RBP; Cdac = 1 pF, top shared with Cs
+* DBP: 1 unit of 500 fF; top = TBP, bottom = RBP; Cdac = 0.5 pF, top shared with Cs
 XCDBP_0 TBP RBP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCDBP_1 TBP RBP sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 * input switch: it has the whole sampling phase (P2) to settle, but in integ2
 * it is integ1's load in integ1's transfer: its resistance in series with
 * Cs makes a doublet in integ1's loop, so it is not minimum
@@ -159,15 +157,14 @@ XSNBP RBP VREFN DBN DBNB VDD VSS i2_tg wn=5 wp=10
 * pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSBP TBP SUMP P1 P1B VDD VSS i2_tg wn=10 wp=20
 CWBPB BBP VSS 20f
-CWBPR RBP VSS 20f
+CWBPR RBP VSS 15f
 CWBPT TBP VSS 10f
 * side N
 * SBN: 2 units of 500 fF; top = TBN, bottom = BBN; Cs = 1 pF
 XCSBN_0 TBN BBN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCSBN_1 TBN BBN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-* DBN: 2 units of 500 fF; top = TBN, bottom = RBN; Cdac = 1 pF, top shared with Cs
+* DBN: 1 unit of 500 fF; top = TBN, bottom = RBN; Cdac = 0.5 pF, top shared with Cs
 XCDBN_0 TBN RBN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCDBN_1 TBN RBN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 * input switch: it has the whole sampling phase (P2) to settle, but in integ2
 * it is integ1's load in integ1's transfer: its resistance in series with
 * Cs makes a doublet in integ1's loop, so it is not minimum
@@ -185,7 +182,7 @@ XSNBN RBN VREFP DBN DBNB VDD VSS i2_tg wn=5 wp=10
 * pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSBN TBN SUMN P1 P1B VDD VSS i2_tg wn=10 wp=20
 CWBNB BBN VSS 20f
-CWBNR RBN VSS 20f
+CWBNR RBN VSS 15f
 CWBNT TBN VSS 10f
 
 * ---- integrating capacitors and reset ----

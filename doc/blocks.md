@@ -62,7 +62,10 @@ differential output X = OUTP - OUTN moves by
 
     dX = (Cs/Ci) * (VIP - VIN) - (Cdac/Ci) * (VREFP - VREFN) * (Y ? +1 : -1)
 
-with Cs = Cdac = 2 pF, Ci = 4 pF (integ1) and 1 / 1 / 2 pF (integ2): a1 = a2 = 0.5.
+with Cs = Cdac = 2 pF, Ci = 8 pF (integ1: a1 = b1 = 0.25) and Cs = 1 pF, Cdac = 0.5 pF,
+Ci = 4 pF (integ2: a2 = 0.25, b2 = 0.125 = 2 a2 b1, the noise transfer of
+the plan's a1 = a2 = 0.5 with X1 at half and X2 at a quarter of its
+swings; the shared design review, L8).
 Output common mode VCM. The input is pseudo-differential in integ1 (VIP = OUT
 of pgia, VIN = VCM).
 

@@ -175,3 +175,44 @@ Met while building them (settle, integ_tf, stability body, --samples 0):
   point then balances (10.04 uA in the diode, 10.04 uA in the sink).
 - **noise aborted**: the input source had no AC value. Fix: AC 1 on INP's
   source in the front-end fixture.
+
+## bias, on its real loads
+
+- **The OTA copies' cascodes 40 mV over Vdsat at ss_cold** (biasop at
+  ss_cold: XMP4C and XMP5C 40.2 mV, their main devices 105 mV; the shared
+  design review, L9). Cause: IB_OTA1/IB_OTA2 sit near 1.23 V (the OTA's
+  bias leg is a diode over 0.4 V of res_high_po), the highest of the
+  outputs, while their cascodes shared vcp with copies whose pins sit near
+  0.7 V. Fix: their own cascode bias vcpo from a 1.3 um diode at 2 uA: 72
+  and 82 mV over Vdsat at ss_cold (biasop, the three corners; w = 2 gave 23
+  and 151 mV, w = 1.3 balances them). Own row bias_margin, at least 50 mV.
+
+## benches
+
+- **The CMFB's first step bench saw nothing** (cmfb, tt: 0.12 mV of error
+  from a 0.5 V step through 200 fF onto the outputs; its "decay" read 1.22
+  and 1.86 from drift). Cause: a charge kick on the outputs keeps the charge
+  on CMC, so the continuous path through Cc returns the common mode within
+  nanoseconds, and the sampled loop is never exercised. Fix: the bench steps
+  VCM (and the input with it), the level that only the refreshed Cr sets
+  carry onto Cc: 30 mV steps decaying 0.50 and 0.52 a period (cmfb, tt).
+- **The swing bench's first run had no bias** (swing, tt_hot_lv: every OTA
+  current about 0.2 nA). Cause: the bias block's lines were left out when
+  the deck was assembled from the cmfb bench. Fix: the bias block and its
+  loads, as in cmfb.
+
+## the crossings
+
+- **integ1's OTA left its linear range at 1.62 V** (swing at +200 mV,
+  --schematic: the PMOS cascode M6 92 mV into triode at tt_hot_lv (tt,
+  85 C, 1.62 V), 172 mV at ff_hot_lv, 19 mV at ss_cold; at +150 mV, 82 mV
+  at tt_hot_lv; X1 peaked at 0.50 to 0.62 V differential). integ2, at
+  a2 = 0.25, was 28 mV into triode at ff_hot_lv. Cause: X1 of a
+  Boser-Wooley loop at a1 = b1 = 0.5 swings about a quarter volt a side at
+  half the reference, and the PMOS stack of the folded cascode has under
+  0.47 V to share at 1.62 V: the folding source's and the cascode's
+  margins summed to under zero at the peak, so no bias split could fit.
+  Fix: the loop scaled, not the OTA: integ1 a1 = b1 = 0.25 (Ci = 8 pF),
+  integ2 a2 = 0.25, b2 = 0.125 (Cdac = 0.5 pF), which keeps the noise
+  transfer (b2 = 2 a2 b1) and the input's full scale, halves X1 and
+  quarters X2 against the plan.
