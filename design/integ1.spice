@@ -49,10 +49,10 @@
 * summing node or top plate has both ends near VCM, and the others have one
 * end driven.
 *
-* Estimated wire loads (CW*): plain capacitors standing for the MIM arrays'
-* bottom-plate capacitance to substrate (taken as 2 % of each array, met3
-* over field) and for routing; estimates, removed once the block is drawn
-* and extracted.
+* Wire loads: none here. The block is drawn (layout/integ1.tcl), and the
+* netlist that signoff simulates is the one extracted from the layout, with
+* the MIM bottom plates' capacitance to substrate and the wiring; the
+* schematic's estimated loads (CW*) were dropped when it was drawn.
 *
 * Junction areas: ad = as = 0.29 um * w, pd = ps = 2 (w + 0.29) um.
 
@@ -101,9 +101,6 @@ XSNAP RAP VREFN DAN DANB VDD VSS i1_tg wn=10 wp=20
 * Cs + Cdac inside the settling loop, where its resistance makes a
 * pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSAP TAP SUMP P2 P2B VDD VSS i1_tg wn=20 wp=40
-CWAPB BAP VSS 40f
-CWAPR RAP VSS 40f
-CWAPT TAP VSS 20f
 * side N
 * SAN: 4 units of 500 fF; top = TAN, bottom = BAN; Cs = 2 pF
 XCSAN_0 TAN BAN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
@@ -131,9 +128,6 @@ XSNAN RAN VREFP DAN DANB VDD VSS i1_tg wn=10 wp=20
 * Cs + Cdac inside the settling loop, where its resistance makes a
 * pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSAN TAN SUMN P2 P2B VDD VSS i1_tg wn=20 wp=40
-CWANB BAN VSS 40f
-CWANR RAN VSS 40f
-CWANT TAN VSS 20f
 
 * ---- branch B: samples in P2, transfers in P1 (DAC: DBP/DBN) ----
 * side P
@@ -163,9 +157,6 @@ XSNBP RBP VREFN DBN DBNB VDD VSS i1_tg wn=10 wp=20
 * Cs + Cdac inside the settling loop, where its resistance makes a
 * pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSBP TBP SUMP P1 P1B VDD VSS i1_tg wn=20 wp=40
-CWBPB BBP VSS 40f
-CWBPR RBP VSS 40f
-CWBPT TBP VSS 20f
 * side N
 * SBN: 4 units of 500 fF; top = TBN, bottom = BBN; Cs = 2 pF
 XCSBN_0 TBN BBN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
@@ -193,9 +184,6 @@ XSNBN RBN VREFP DBN DBNB VDD VSS i1_tg wn=10 wp=20
 * Cs + Cdac inside the settling loop, where its resistance makes a
 * pole-zero doublet that slows the settling tail (see the design failures note, ota_fc and integ1)
 XSSBN TBN SUMN P1 P1B VDD VSS i1_tg wn=20 wp=40
-CWBNB BBN VSS 40f
-CWBNR RBN VSS 40f
-CWBNT TBN VSS 20f
 
 * ---- integrating capacitors and reset ----
 * IP: 8 units of 500 fF; top = SUMP, bottom = OUTP; Ci = 4 pF, shared by both branches
@@ -225,10 +213,6 @@ XSRP SUMP OUTP RST RSTB VDD VSS i1_tg wn=10 wp=20
 XSRN SUMN OUTN RST RSTB VDD VSS i1_tg wn=10 wp=20
 XSVP OUTP VCM RST RSTB VDD VSS i1_tg wn=10 wp=20
 XSVN OUTN VCM RST RSTB VDD VSS i1_tg wn=10 wp=20
-CWSP SUMP VSS 30f
-CWSN SUMN VSS 30f
-CWOP OUTP VSS 130f
-CWON OUTN VSS 130f
 
 * ---- switched-capacitor CMFB ----
 * Cc senses the output common mode onto CMC; two sets of switched caps Cr
@@ -276,5 +260,4 @@ XSC2N K2N CMC P1 P1B VDD VSS i1_tg wn=1 wp=2
 XSO2N Q2N OUTN P1 P1B VDD VSS i1_tg wn=1 wp=2
 * reset of the CMFB node
 XSRC CMC VBCM RST RSTB VDD VSS i1_tg wn=1 wp=2
-CWCMC CMC VSS 10f
 .ends integ1

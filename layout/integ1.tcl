@@ -1,0 +1,749 @@
+# integ1: the first integrator of the Heitrim modulator, drawn in Magic.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl
+#
+# writes build/layout/integ1.gds (make layout). It draws design/integ1.spice
+# as it stands: the folded-cascode OTA (design/ota_fc.spice, k = 1), the 48
+# MIM units of Cs, Cdac and Ci in one common-centroid array with a ring of
+# dummy units, the transmission-gate switches in three banks, the SC CMFB
+# (Cc, Cr and their switches), guard rings and tap rails, and a label on
+# metal for every port of the subcircuit.
+#
+# Layers by use: li and m1 inside devices; m2 straps across fingers and
+# vertical wires; m3 horizontal buses under the array and vertical lanes in
+# the OTA; m4 horizontal buses above the switch banks and the array's
+# top-plate tracks; m5 the top-plate buses over the array and the spines
+# that carry the clocks, VCM and the supplies from the bottom to the top.
+# Coordinates are in um; the array's lower left plate corner is the origin.
+
+drc off
+snap internal
+set outdir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $outdir
+cellname rename (UNNAMED) integ1
+
+# ---------------------------------------------------------------- helpers
+proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
+proc R {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+# vias, centred on (x, y), with both metals 0.05 beyond Magic's via size
+proc v1 {x y} {
+    R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    R m1 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
+    R m2 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
+}
+proc v2 {x y} {
+    R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    R m2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+    R m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+}
+proc v3 {x y} {
+    R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    R m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    R m4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+}
+proc v4 {x y} {
+    R via4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
+    R m4 [expr {$x-0.6}] [expr {$y-0.6}] [expr {$x+0.6}] [expr {$y+0.6}]
+    R m5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+}
+# stacked vias from layer a up to layer b (1 = m1 ... 5 = m5)
+proc vstack {x y a b} {
+    for {set k $a} {$k < $b} {incr k} { v$k $x $y }
+}
+# wires: horizontal (hw) and vertical (vw) of width wd on a metal
+proc hw {layer x1 x2 y wd} { R $layer $x1 [expr {$y-$wd/2.0}] $x2 [expr {$y+$wd/2.0}] }
+proc vw {layer x y1 y2 wd} { R $layer [expr {$x-$wd/2.0}] $y1 [expr {$x+$wd/2.0}] $y2 }
+# metal names by number
+proc mn {k} { return [lindex {li m1 m2 m3 m4 m5} $k] }
+# port label on a metal, numbered in the schematic's port order
+set portorder {VIP VIN OUTP OUTN VCM VREFP VREFN P1 P1B P2 P2B P1E P1EB P2E P2EB
+    DAP DAPB DAN DANB DBP DBPB DBN DBNB RST RSTB IB VDD VSS}
+proc pin {name layer x y} {
+    global portorder
+    box values [g [expr {$x-0.1}]]um [g [expr {$y-0.1}]]um [g [expr {$x+0.1}]]um [g [expr {$y+0.1}]]um
+    label $name c $layer
+    port make [expr {[lsearch $portorder $name] + 1}]
+}
+
+# ---------------------------------------------------------------- devices
+# A row of nf fingers on one diffusion: strips (source/drain) at x0 + j*p,
+# j = 0..nf, diffusion from y0 to y0 + w. gsel gives each finger's gate
+# bar: "t" (top bar, bottom edge at ybt) or "b" (bottom bar, bottom edge at
+# ybb); the bars themselves are drawn by gbar. Each strip gets its contact,
+# li and an m1 column over the diffusion. Returns the strip x list.
+proc mos {kind x0 y0 w l nf p gsel ybt ybb} {
+    switch $kind {
+        nlvt {set d ndiff; set c ndc; set gt nmoslvt}
+        n    {set d ndiff; set c ndc; set gt nmos}
+        plvt {set d pdiff; set c pdc; set gt pmoslvt}
+        p    {set d pdiff; set c pdc; set gt pmos}
+    }
+    set xs {}
+    for {set j 0} {$j <= $nf} {incr j} { lappend xs [expr {$x0 + $j*$p}] }
+    R $d [expr {$x0 - 0.145}] $y0 [expr {$x0 + $nf*$p + 0.145}] [expr {$y0+$w}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set gx [expr {$x0 + ($k+0.5)*$p - $l/2.0}]
+        set s [string index $gsel [expr {[string length $gsel] == 1 ? 0 : $k}]]
+        if {$s eq "t"} {
+            R poly $gx [expr {$y0-0.13}] [expr {$gx+$l}] [expr {$ybt+0.33}]
+        } else {
+            R poly $gx $ybb [expr {$gx+$l}] [expr {$y0+$w+0.13}]
+        }
+        R $gt $gx $y0 [expr {$gx+$l}] [expr {$y0+$w}]
+    }
+    foreach x $xs {
+        R $c [expr {$x-0.085}] [expr {$y0+0.06}] [expr {$x+0.085}] [expr {$y0+$w-0.06}]
+        R li [expr {$x-0.085}] [expr {$y0-0.02}] [expr {$x+0.085}] [expr {$y0+$w+0.02}]
+        R mcon [expr {$x-0.085}] [expr {$y0+0.06}] [expr {$x+0.085}] [expr {$y0+$w-0.06}]
+        R m1 [expr {$x-0.115}] $y0 [expr {$x+0.115}] [expr {$y0+$w}]
+    }
+    return $xs
+}
+# a poly gate bar from x1 to x2, bottom edge yb, 0.33 high, with a contact
+# pad (poly, licon, li, mcon, m1 and via1 to m2) at each x in pads
+proc gbar {x1 x2 yb pads} {
+    R poly $x1 $yb $x2 [expr {$yb+0.33}]
+    set yc [expr {$yb + 0.165}]
+    foreach xp $pads {
+        R poly [expr {$xp-0.2}] $yb [expr {$xp+0.2}] [expr {$yb+0.33}]
+        R pc [expr {$xp-0.085}] [expr {$yc-0.085}] [expr {$xp+0.085}] [expr {$yc+0.085}]
+        R li [expr {$xp-0.165}] [expr {$yc-0.085}] [expr {$xp+0.165}] [expr {$yc+0.085}]
+        R mcon [expr {$xp-0.085}] [expr {$yc-0.085}] [expr {$xp+0.085}] [expr {$yc+0.085}]
+        v1 $xp $yc
+    }
+    return $yc
+}
+# tap strips: ptap (to VSS) or ntap (to VDD) from (x1, y1) to (x2, y2),
+# either way round, with contacts, li and m1 along it
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
+    R $d $x1 $y1 $x2 $y2
+    if {abs($x2-$x1) >= abs($y2-$y1)} {
+        set yc [expr {($y1+$y2)/2.0}]
+        set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
+        R $c [expr {$xa+0.12}] [expr {$yc-0.085}] [expr {$xb-0.12}] [expr {$yc+0.085}]
+        R li [expr {$xa+0.04}] [expr {$yc-0.085}] [expr {$xb-0.04}] [expr {$yc+0.085}]
+        R mcon [expr {$xa+0.12}] [expr {$yc-0.085}] [expr {$xb-0.12}] [expr {$yc+0.085}]
+        R m1 [expr {$xa+0.09}] [expr {$yc-0.2}] [expr {$xb-0.09}] [expr {$yc+0.2}]
+    } else {
+        set xc [expr {($x1+$x2)/2.0}]
+        set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
+        R $c [expr {$xc-0.085}] [expr {$ya+0.12}] [expr {$xc+0.085}] [expr {$yb-0.12}]
+        R li [expr {$xc-0.085}] [expr {$ya+0.04}] [expr {$xc+0.085}] [expr {$yb-0.04}]
+        R mcon [expr {$xc-0.085}] [expr {$ya+0.12}] [expr {$xc+0.085}] [expr {$yb-0.12}]
+        R m1 [expr {$xc-0.2}] [expr {$ya+0.09}] [expr {$xc+0.2}] [expr {$yb-0.09}]
+    }
+}
+# a guard ring of taps, 0.6 wide, whose outer edge is the box x1 y1 x2 y2
+proc ring {kind x1 y1 x2 y2} {
+    tap $kind $x1 $y1 $x2 [expr {$y1+0.6}]
+    tap $kind $x1 [expr {$y2-0.6}] $x2 $y2
+    tap $kind $x1 $y1 [expr {$x1+0.6}] $y2
+    tap $kind [expr {$x2-0.6}] $y1 $x2 $y2
+}
+# one MIM unit (cap_mim_m3_1): capm square s with its lower left at (x, y);
+# met3 bottom plate 0.2 beyond it, via3 (mimcc) and the met4 top plate
+# inside it; the via3 stops cr short of the right edge, leaving room for
+# the via4 that takes the top plate up to m5 (Magic keeps via3 and via4
+# apart)
+proc mim {x y s {cr 0.2}} {
+    R m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+$s+0.2}] [expr {$y+$s+0.2}]
+    R mimcap $x $y [expr {$x+$s}] [expr {$y+$s}]
+    R mimcc [expr {$x+0.2}] [expr {$y+0.2}] [expr {$x+$s-$cr}] [expr {$y+$s-0.2}]
+    R m4 [expr {$x+0.1}] [expr {$y+0.1}] [expr {$x+$s-0.1}] [expr {$y+$s-0.1}]
+}
+# res_high_po, 0.35 um wide, vertical, as the kit's generator draws it
+# (body l - 0.16, heads of 2.16 um of xpc with li, mcon and m1), body
+# centred at (x, y); returns the y of its two terminals (head centres)
+proc rhpo {x y l} {
+    set b [expr {($l - 0.16)/2.0}]
+    R ppres [expr {$x-0.175}] [expr {$y-$b}] [expr {$x+0.175}] [expr {$y+$b}]
+    foreach s {1 -1} {
+        set ya [expr {$y + $s*$b}]; set yb [expr {$y + $s*($b+2.16)}]
+        set y0 [expr {min($ya,$yb)}]; set y1 [expr {max($ya,$yb)}]
+        R xpc [expr {$x-0.175}] $y0 [expr {$x+0.175}] $y1
+        R mcon [expr {$x-0.095}] [expr {$y0+0.085}] [expr {$x+0.095}] [expr {$y1-0.09}]
+        R m1 [expr {$x-0.125}] [expr {$y0+0.025}] [expr {$x+0.125}] [expr {$y1-0.03}]
+    }
+    return [list [expr {$y - $b - 1.08}] [expr {$y + $b + 1.08}]]
+}
+
+# A transmission gate (i1_tg): lvt NMOS below, lvt PMOS above, on one finger
+# pitch of 0.69 um so that each source/drain strip of the NMOS sits under
+# the same strip of the PMOS and one m1 column joins them. Even strips are
+# terminal A, odd strips terminal B, each strapped on m2 in the gap between
+# the two devices (A above B). The NMOS gate bar (EN) lies below, the PMOS
+# gate bar (ENB) above, each with its pad at the left. yP is the bottom
+# edge of the PMOS diffusion. Sizes (i1_tg wn/wp in um):
+#   L 20/40: 4 fingers, NMOS 5 um and PMOS 10 um each
+#   M 10/20: 2 fingers, 5 and 10 um
+#   S  2/4 : 1 finger, 2 and 4 um
+#   X  1/2 : 1 finger, 1 and 2 um
+array set TGSZ {L {4 5 10} M {2 5 10} S {1 2 4} X {1 1 2}}
+proc tgwidth {size} { global TGSZ; return [expr {[lindex $TGSZ($size) 0]*0.69 + 1.895}] }
+proc tg {x0 yP size} {
+    global TGSZ
+    lassign $TGSZ($size) nf wn wp
+    set p 0.69
+    set y0N [expr {$yP - 1.5 - $wn}]
+    set ybbN [expr {$y0N - 0.73}]
+    set ybtP [expr {$yP + $wp + 0.4}]
+    set xsN [mos nlvt $x0 $y0N $wn 0.15 $nf $p b 0 $ybbN]
+    mos plvt $x0 $yP $wp 0.35 $nf $p t $ybtP 0
+    set xe [expr {$x0 + ($nf-0.5)*$p + 0.2}]
+    set xpad [expr {$x0 - 0.9}]
+    set yEN [gbar [expr {$x0-1.1}] $xe $ybbN [list $xpad]]
+    set yENB [gbar [expr {$x0-1.1}] $xe $ybtP [list $xpad]]
+    set yA [expr {$yP - 0.45}]
+    set yB [expr {$yP - 1.05}]
+    set j 0
+    foreach x $xsN {
+        R m1 [expr {$x-0.115}] [expr {$y0N+$wn-0.01}] [expr {$x+0.115}] [expr {$yP+0.01}]
+        if {$j % 2 == 0} { v1 $x $yA } else { v1 $x $yB }
+        incr j
+    }
+    set xl [lindex $xsN end]
+    hw m2 [expr {$x0-0.18}] [expr {$xl+0.18}] $yA 0.36
+    hw m2 [expr {$x0-0.18}] [expr {$xl+0.18}] $yB 0.36
+    return [dict create A [list $x0 $yA] B [list $xl $yB] EN [list $xpad $yEN] \
+        ENB [list $xpad $yENB] wn $wn wp $wp xlo [expr {$x0-1.3}] xhi [expr {$xl+0.5}]]
+}
+
+# Buses: a horizontal wire per net, remembered with its layer
+proc bus {net layer y x1 x2 {wd 0.5}} {
+    global busy busl
+    hw [mn $layer] $x1 $x2 $y $wd
+    set busy($net) $y
+    set busl($net) $layer
+}
+# a vertical wire from (x, y) to the bus of net on metal m (2 or 3), with
+# the vias at the bus; from m2 at y a via2 first when m is 3
+proc tobus {net x y m {wd 0.3}} {
+    global busy busl
+    set yb $busy($net)
+    if {$m == 3} { v2 $x $y }
+    vw [mn $m] $x $y $yb $wd
+    if {$busl($net) > $m} { vstack $x $yb $m $busl($net) }
+}
+
+# A bank of transmission gates in one row: each item is
+#   {x0 size netA netB netEN netENB mA mB mEN mENB}
+# where mT is the metal of terminal T's wire to its bus: 2 (A and ENB run
+# up on m2, B and EN down) or 3 (the other way, on m3 across the straps).
+# Tap rails (ptap below to VSS, ntap above to VDD, both m1) run along the
+# row from xr1 to xr2; the nwell covers the PMOS row.
+proc bank {yP items xr1 xr2} {
+    global TGSZ
+    set wnmax 0; set wpmax 0
+    foreach it $items {
+        lassign $TGSZ([lindex $it 1]) nf wn wp
+        set wnmax [expr {max($wnmax,$wn)}]; set wpmax [expr {max($wpmax,$wp)}]
+    }
+    set xlo 1e9; set xhi -1e9
+    foreach it $items {
+        lassign $it x0 size nA nB nEN nENB mA mB mEN mENB
+        set t [tg $x0 $yP $size]
+        set xlo [expr {min($xlo, [dict get $t xlo])}]
+        set xhi [expr {max($xhi, [dict get $t xhi])}]
+        foreach term {A B EN ENB} n [list $nA $nB $nEN $nENB] m [list $mA $mB $mEN $mENB] {
+            lassign [dict get $t $term] x y
+            tobus $n $x $y $m
+        }
+    }
+    set yv [expr {$yP - 1.5 - $wnmax - 1.1}]
+    tap p $xr1 [expr {$yv-0.5}] $xr2 $yv
+    set yd [expr {$yP + $wpmax + 1.1}]
+    R nwell [expr {$xlo-0.3}] [expr {$yP-0.5}] [expr {$xhi+0.3}] [expr {$yd+0.7}]
+    tap n [expr {$xlo}] $yd [expr {$xhi}] [expr {$yd+0.5}]
+    return [list [expr {$yv-0.25}] [expr {$yd+0.25}] $xlo $xhi]
+}
+
+# ================================================================ floorplan
+# y (um): bottom bus B2 (m3), bottom switch bank, bus B1 (m3), the MIM array
+# with its dummy ring, the top-plate buses (m5), the top switch bank, bus
+# T2 (m4), then the OTA (middle) and the CMFB (right) with its bus C1 (m4).
+set PW 16.05            ;# MIM unit: capm 15.65 square, met3 plate 0.2 beyond
+set CAP 15.65           ;# 15.65 x 15.65 um: 500 fF (the schematic's unit)
+set PY 17.25            ;# row pitch: plates 1.2 apart
+# column left edges: dummy column 0, core columns 1..8, dummy column 9.
+# The channel left of a core column holds its five bottom-plate tracks (m2),
+# the channel right of it its three top-plate tracks (m4).
+set XL(0) 0.0
+set XL(1) [expr {$PW + 6.8}]
+for {set i 2} {$i <= 8} {incr i} { set XL($i) [expr {$XL([expr {$i-1}]) + $PW + 11.8}] }
+set XL(9) [expr {$XL(8) + $PW + 6.4}]
+for {set i 0} {$i <= 9} {incr i} { set XR($i) [expr {$XL($i) + $PW}] }
+for {set j 0} {$j <= 7} {incr j} { set YB($j) [expr {$j * $PY}] }
+set YTOP [expr {$YB(7) + $PW}]
+set XMIN -24.0                      ;# left edge: port labels of the buses
+set XMAX [expr {$XR(9) + 1.2}]      ;# right end of the buses
+
+# spines (m5, vertical): signals at the left, supplies at the right
+array set SPX {P1 -8.0 P1B -11.2 P2 -14.4 P2B -17.6 VCM -20.8}
+set XVSS [expr {$XR(9) + 5.5}]
+set XVDD [expr {$XR(9) + 10.5}]
+
+# bus y positions
+set YB1 [expr {-3.6}]               ;# B1: top bus, then down by 1 um
+set B1NETS {BAP RAP BBP RBP BAN RAN BBN RBN P1B P2B DAPB DANB DBPB DBNB}
+set YPB [expr {-28.4}]              ;# bottom bank: PMOS bottom edge
+set YB2 [expr {$YPB - 9.0}]         ;# B2: top bus, then down by 1 um
+set B2NETS {VCM VIP VIN VREFP VREFN P1 P2 DAP DAN DBP DBN}
+set Y5 [expr {$YTOP + 2.6 + 2.4}]   ;# m5 top-plate buses, 3.2 apart
+set M5NETS {TAP TBP TAN TBN SUMP SUMN}
+set YPT [expr {$Y5 + 5*3.2 + 0.8 + 1.5 + 8.1}]  ;# top bank PMOS bottom edge
+set YT2 [expr {$YPT + 12.9}]        ;# T2: bottom bus, then up by 1.5 um
+set T2NETS {VCM OUTP OUTN P1 P1B P2 P2B P1E P1EB P2E P2EB RST RSTB}
+set YT2TOP [expr {$YT2 + 18.25}]
+
+# ================================================================ MIM array
+# Core 8 x 6 in common centroid, each column and its point mirror
+# (c, r) -> (9 - c, 7 - r): a/A = Cs/Cdac of branch A side P, b/B branch B
+# side P, c/C and d/D the same on side N, p/n = Ci of side P/N. Every group
+# has its centroid at the array's centre, and branch A's units of each kind
+# sit beside branch B's in both halves, so a gradient leaves Cs_A = Cs_B and
+# Cdac_A = Cdac_B. Rows are listed bottom to top.
+set COLS(1) {a b p A B p}
+set COLS(3) {b a p B A p}
+set COLS(2) {c d n C D n}
+set COLS(4) {d c n D C n}
+foreach c {1 2 3 4} { set COLS([expr {9-$c}]) [lreverse $COLS($c)] }
+array set TOPN {a TAP A TAP b TBP B TBP p SUMP c TAN C TAN d TBN D TBN n SUMN}
+array set BOTN {a BAP A RAP b BBP B RBP p OUTP c BAN C RAN d BBN D RBN n OUTN}
+array set SIDE {1 P 3 P 6 P 8 P 2 N 4 N 5 N 7 N}
+# track order: bottom plates (m2) left of the column, k = 0 at the plate;
+# top plates (m4) right of it, the summing node between the two branches
+proc m2tracks {s} { return [list BA$s RA$s OUT$s BB$s RB$s] }
+proc m4tracks {s} { return [list TA$s SUM$s TB$s] }
+proc m2x {i k} { global XL; return [expr {$XL($i) - 0.85 - $k*1.0}] }
+proc m4x {i k} { global XR; return [expr {$XR($i) + 1.6 + $k*1.6}] }
+
+set UNITS {}
+for {set i 0} {$i <= 9} {incr i} {
+    for {set j 0} {$j <= 7} {incr j} {
+        mim [expr {$XL($i)+0.2}] [expr {$YB($j)+0.2}] $CAP 2.4
+        set xc [expr {$XL($i) + $PW/2.0}]
+        set yc [expr {$YB($j) + $PW/2.0}]
+        if {$i == 0 || $i == 9 || $j == 0 || $j == 7} {
+            # dummy: bottom plate joined to the VSS ring (m3), top plate
+            # tied to it through via3 outside the capm
+            if {$i == 0} {
+                R m3 [expr {$XL(0)-1.7}] [expr {$yc-2.0}] $XL(0) [expr {$yc+2.0}]
+                R m4 [expr {$XL(0)-0.9}] [expr {$yc-0.6}] [expr {$XL(0)+1.0}] [expr {$yc+0.6}]
+                v3 [expr {$XL(0)-0.55}] $yc
+            } elseif {$i == 9} {
+                R m3 $XR(9) [expr {$yc-2.0}] [expr {$XR(9)+1.7}] [expr {$yc+2.0}]
+                R m4 [expr {$XR(9)-1.0}] [expr {$yc-0.6}] [expr {$XR(9)+0.9}] [expr {$yc+0.6}]
+                v3 [expr {$XR(9)+0.55}] $yc
+            } elseif {$j == 0} {
+                R m3 [expr {$xc-2.0}] [expr {$YB(0)-1.7}] [expr {$xc+2.0}] $YB(0)
+                R m4 [expr {$xc-0.6}] [expr {$YB(0)-0.9}] [expr {$xc+0.6}] [expr {$YB(0)+1.0}]
+                v3 $xc [expr {$YB(0)-0.55}]
+            } else {
+                R m3 [expr {$xc-2.0}] $YTOP [expr {$xc+2.0}] [expr {$YTOP+1.7}]
+                R m4 [expr {$xc-0.6}] [expr {$YTOP-1.0}] [expr {$xc+0.6}] [expr {$YTOP+0.9}]
+                v3 $xc [expr {$YTOP+0.55}]
+            }
+            continue
+        }
+        set u [lindex $COLS($i) [expr {$j-1}]]
+        set s $SIDE($i)
+        lappend UNITS [list $i $j $u]
+        # bottom plate: m3 stub left to its m2 track, via2
+        set k [lsearch [m2tracks $s] $BOTN($u)]
+        set xt [m2x $i $k]
+        R m3 [expr {$xt-0.25}] [expr {$yc-1.3}] [expr {$XL($i)+0.5}] [expr {$yc-0.7}]
+        v2 $xt [expr {$yc-1.0}]
+        # top plate: via4 up, m5 stub right to its m4 track, via4
+        set k [lsearch [m4tracks $s] $TOPN($u)]
+        set xt [m4x $i $k]
+        v4 [expr {$XR($i)-1.3}] [expr {$yc+1.5}]
+        R m5 [expr {$XR($i)-2.1}] [expr {$yc+0.7}] [expr {$xt+0.8}] [expr {$yc+2.3}]
+        v4 $xt [expr {$yc+1.5}]
+    }
+}
+# VSS ring of the dummies (m3), 1 um wide, 1 um outside the plates
+R m3 [expr {$XL(0)-2.6}] [expr {$YB(0)-2.6}] [expr {$XR(9)+2.6}] [expr {$YB(0)-1.6}]
+R m3 [expr {$XL(0)-2.6}] [expr {$YTOP+1.6}] [expr {$XR(9)+2.6}] [expr {$YTOP+2.6}]
+R m3 [expr {$XL(0)-2.6}] [expr {$YB(0)-2.6}] [expr {$XL(0)-1.6}] [expr {$YTOP+2.6}]
+R m3 [expr {$XR(9)+1.6}] [expr {$YB(0)-2.6}] [expr {$XR(9)+2.6}] [expr {$YTOP+2.6}]
+# the ring to the VSS spine
+set yr [expr {$YB(3) + $PW/2.0}]
+hw m3 [expr {$XR(9)+2.1}] [expr {$XVSS+0.6}] $yr 1.0
+vstack $XVSS $yr 3 5
+
+# ---- buses of the bottom section, then the array's tracks onto them
+set k 0
+foreach n $B1NETS {
+    set x1 [expr {[string match {[BR]*} $n] ? $XL(1)-6.5 : $XMIN}]
+    bus b1.$n 3 [expr {$YB1 - $k}] $x1 $XMAX; incr k
+}
+set k 0
+foreach n $B2NETS { bus b2.$n 3 [expr {$YB2 - $k}] $XMIN $XMAX; incr k }
+set k 0
+foreach n $M5NETS { bus m5.$n 5 [expr {$Y5 + 3.2*$k}] [expr {$XL(0)-1.0}] [expr {$XR(9)+1.0}] 1.6; incr k }
+set k 0
+foreach n $T2NETS { bus t2.$n 4 [expr {$YT2 + 1.5*$k}] $XMIN $XMAX; incr k }
+
+for {set i 1} {$i <= 8} {incr i} {
+    set s $SIDE($i)
+    set k 0
+    foreach n [m2tracks $s] {
+        set xt [m2x $i $k]
+        if {[string match OUT* $n]} {
+            # Ci's bottom plate: up to the OTA's output bus in T2
+            vw m2 $xt $YB(1) $busy(t2.$n) 0.5
+            vstack $xt $busy(t2.$n) 2 4
+        } else {
+            vw m2 $xt $busy(b1.$n) [expr {$YB(6)+$PW}] 0.5
+            v2 $xt $busy(b1.$n)
+        }
+        incr k
+    }
+    set k 0
+    foreach n [m4tracks $s] {
+        set xt [m4x $i $k]
+        vw m4 $xt $YB(1) [expr {$busy(m5.$n)+0.6}] 1.2
+        v4 $xt $busy(m5.$n)
+        incr k
+    }
+}
+
+# ================================================================ switches
+# Bottom bank: the switches of the bottom plates (Cs: input and VCM; Cdac:
+# VCM and the two references), one group of five per branch and side, the
+# groups under the array's columns 1, 2, 7 and 8 (clear of the channels
+# whose m2 tracks come down into B1). Branch A samples in P1, B in P2.
+proc bgroup {x X Y} {
+    global TGSZ
+    set s [expr {$X eq "A" ? "P1" : "P2"}]
+    set t [expr {$X eq "A" ? "P2" : "P1"}]
+    set rp [expr {$Y eq "P" ? "VREFP" : "VREFN"}]
+    set rn [expr {$Y eq "P" ? "VREFN" : "VREFP"}]
+    set items {}
+    foreach {size nA nB nEN} [list \
+            S B$X$Y VI$Y $s   M B$X$Y VCM $t   M R$X$Y VCM $s \
+            M R$X$Y $rp D${X}P   M R$X$Y $rn D${X}N] {
+        set x0 [expr {$x + 1.15}]
+        lappend items [list $x0 $size b1.$nA b2.$nB b2.$nEN b1.${nEN}B 2 2 2 2]
+        set x [expr {$x + [tgwidth $size]}]
+    }
+    return $items
+}
+set items {}
+lappend items {*}[bgroup [expr {$XL(1)-0.2}] A P]
+lappend items {*}[bgroup [expr {$XL(2)-0.2}] B P]
+lappend items {*}[bgroup [expr {$XL(7)-0.2}] B N]
+lappend items {*}[bgroup [expr {$XL(8)-0.2}] A N]
+lassign [bank $YPB $items [expr {$XL(1)-1.0}] [expr {$XVSS+0.8}]] yvss yvdd xlo xhi
+vstack $XVSS $yvss 1 5
+hw m1 [expr {$xhi-1.0}] [expr {$XVDD+0.8}] $yvdd 0.4
+vstack $XVDD $yvdd 1 5
+
+# Top bank: top-plate switches (to VCM in sampling, to the summing node in
+# transfer) and the reset switches of Ci and the outputs, over the dummy
+# and edge columns 0, 1, 8 and 9, clear of the channels
+# top-bank nets: top plates and summing nodes on the m5 buses, the rest in T2
+proc tk {n} { return [expr {[string match {T[AB]*} $n] || [string match SUM* $n] ? "m5.$n" : "t2.$n"}] }
+proc titem {x0 size nA nB nEN nENB mA mB mEN mENB} {
+    return [list $x0 $size $nA $nB $nEN $nENB $mA $mB $mEN $mENB]
+}
+set items {}
+set x [expr {$XL(0)+1.0+1.15}]
+foreach {size nA nB nEN mA mB} {
+        M VCM TAP P1E 2 2   L SUMP TAP P2 3 2   M VCM TBP P2E 2 2} {
+    lappend items [titem $x $size [tk $nA] [tk $nB] t2.$nEN t2.${nEN}B $mA $mB 3 2]
+    set x [expr {$x + [tgwidth $size]}]
+}
+set x [expr {$XL(1)+1.0+1.15}]
+foreach {size nA nB nEN mA mB} {
+        L SUMP TBP P1 3 2   M OUTP SUMP RST 2 2   M OUTP VCM RST 2 3} {
+    lappend items [titem $x $size [tk $nA] [tk $nB] t2.$nEN t2.${nEN}B $mA $mB 3 2]
+    set x [expr {$x + [tgwidth $size]}]
+}
+set x [expr {$XL(8)+1.0+1.15}]
+foreach {size nA nB nEN mA mB} {
+        M OUTN VCM RST 2 3   M OUTN SUMN RST 2 2   L SUMN TBN P1 3 2} {
+    lappend items [titem $x $size [tk $nA] [tk $nB] t2.$nEN t2.${nEN}B $mA $mB 3 2]
+    set x [expr {$x + [tgwidth $size]}]
+}
+set x [expr {$XL(9)+1.0+1.15}]
+foreach {size nA nB nEN mA mB} {
+        M VCM TBN P2E 2 2   L SUMN TAN P2 3 2   M VCM TAN P1E 2 2} {
+    lappend items [titem $x $size [tk $nA] [tk $nB] t2.$nEN t2.${nEN}B $mA $mB 3 2]
+    set x [expr {$x + [tgwidth $size]}]
+}
+lassign [bank $YPT $items [expr {$XL(0)}] [expr {$XVSS+0.8}]] yvss yvdd xlo xhi
+vstack $XVSS $yvss 1 5
+hw m1 [expr {$xhi-1.0}] [expr {$XVDD+0.8}] $yvdd 0.4
+vstack $XVDD $yvdd 1 5
+
+# ================================================================ OTA
+# ota_fc, k = 1, centred at XC over the array's columns 3 to 5, so that its
+# summing-node lanes come down over plates (clear of the channels) onto the
+# m5 buses. Rows, bottom to top: the input pair (own ptap ring), the PMOS
+# folding sources and cascodes (nwell, ntap ring), the NMOS cascodes and
+# the sinks with the bias diodes (ptap ring). Nets cross rows on m3 lanes:
+# left SUMN FN OUTN SN TAIL, right SUMP FP OUTP SP VCP VBP VBCM IB CMC. Each
+# row's straps (m2) run to its lanes. RBN and RBP stand at the right.
+set XC 113.5
+set YO [expr {$YT2TOP + 1.5}]
+proc X {dx} { global XC; return [expr {$XC + $dx}] }
+proc Y {dy} { global YO; return [expr {$YO + $dy}] }
+array set LANE {SUMN -22.5 FN -23.3 OUTN -24.1 SN -24.9 TAIL -25.7
+    SUMP 22.5 FP 23.3 OUTP 24.1 SP 24.9 VCP 25.7 VBP 26.5 VBCM 27.3 IB 28.1 CMC 28.9}
+# a strap at dy over the strips xs (via1 each), run on m2 to net's lane
+proc strap {net dy xs} {
+    global LANE
+    set xl [X $LANE($net)]
+    set xa $xl; set xb $xl
+    foreach x $xs { v1 $x [Y $dy]; set xa [expr {min($xa,$x)}]; set xb [expr {max($xb,$x)}] }
+    hw m2 [expr {$xa-0.15}] [expr {$xb+0.15}] [Y $dy] 0.3
+    v2 $xl [Y $dy]
+}
+# lane from dy1 to dy2 (absolute y when abs is set)
+proc lane {net y1 y2} { global LANE; vw m3 [X $LANE($net)] $y1 $y2 0.3 }
+proc pick {xs idx} { set r {}; foreach i $idx { lappend r [lindex $xs $i] }; return $r }
+
+# guard rings and the nwell
+ring p [X -27.4] [Y 0] [X 30.9] [Y 9.9]
+R nwell [X -27.8] [Y 10.6] [X 31.3] [Y 41.7]
+ring n [X -27.4] [Y 11.0] [X 30.9] [Y 41.3]
+ring p [X -27.4] [Y 42.4] [X 30.9] [Y 55.3]
+
+# input pair M1 (A, gate INP = SUMN, drain FN) and M2 (B, gate INN = SUMP,
+# drain FP): 8 fingers of 6/0.5 in A A B B B B A A (common centroid), on one
+# diffusion whose every other strip is the tail
+set ybb [Y 1.2]; set ybt [Y 8.33]
+set xs [mos nlvt [X -3.36] [Y 1.93] 6 0.5 8 0.84 ttbbbbtt $ybt $ybb]
+set padN [gbar [X -4.46] [X 4.46] $ybt [list [X -4.26]]]
+set padP [gbar [X -4.46] [X 4.46] $ybb [list [X 4.26]]]
+strap TAIL 2.7 [pick $xs {0 2 4 6 8}]
+strap FP 4.93 [pick $xs {3 5}]
+strap FN 6.93 [pick $xs {1 7}]
+hw m2 [X $LANE(SUMN)] [X -4.26] $padN 0.3; v2 [X $LANE(SUMN)] $padN
+hw m2 [X 4.26] [X $LANE(SUMP)] $padP 0.3; v2 [X $LANE(SUMP)] $padP
+
+# PMOS folding sources: MPB (diode, strip 0 = VBP), then M3/M4 in pairs
+# that share a drain, M3 M4 M4 M3 M3 M4 M4 M3 (common centroid): 17
+# fingers of 15/2; sources (odd strips) down to the ntap ring
+set ybt [Y 27.8]
+set xs [mos plvt [X -19.89] [Y 12.4] 15 2 17 2.34 t $ybt 0]
+set yvbp [gbar [X -20.99] [X 20.99] $ybt [list [X -20.79] [X 20.79]]]
+for {set j 1} {$j <= 17} {incr j 2} {
+    R m1 [expr {[lindex $xs $j]-0.115}] [Y 11.3] [expr {[lindex $xs $j]+0.115}] [Y 12.5]
+}
+set x0 [lindex $xs 0]
+R m1 [expr {$x0-0.115}] [Y 27.3] [expr {$x0+0.115}] [expr {$yvbp+0.18}]
+R m1 [X -20.79] [expr {$yvbp-0.18}] [expr {$x0+0.115}] [expr {$yvbp+0.18}]
+strap FN 16.0 [pick $xs {2 8 10 16}]
+strap FP 20.0 [pick $xs {4 6 12 14}]
+hw m2 [X 20.79] [X $LANE(VBP)] $yvbp 0.3; v2 [X $LANE(VBP)] $yvbp
+
+# PMOS cascodes M5 (source FN, drain OUTN) and M6 (FP, OUTP): four islands
+# of two 10/1 fingers, M5 M6 M6 M5, under one VCP bar
+set ybt [Y 39.2]
+set isl {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend isl [mos plvt [X [expr {-6.695 + 3.57*$k}]] [Y 28.8] 10 1 2 1.34 t $ybt 0]
+}
+set yvcp [gbar [X -7.795] [X 7.795] $ybt [list [X -7.595] [X 7.595]]]
+strap FN 30.3 [concat [pick [lindex $isl 0] {0 2}] [pick [lindex $isl 3] {0 2}]]
+strap OUTN 32.8 [concat [pick [lindex $isl 0] {1}] [pick [lindex $isl 3] {1}]]
+strap FP 35.3 [concat [pick [lindex $isl 1] {0 2}] [pick [lindex $isl 2] {0 2}]]
+strap OUTP 37.8 [concat [pick [lindex $isl 1] {1}] [pick [lindex $isl 2] {1}]]
+hw m2 [X 7.595] [X $LANE(VCP)] $yvcp 0.3; v2 [X $LANE(VCP)] $yvcp
+
+# NMOS cascodes M7 (drain OUTN, source SN) and M8 (OUTP, SP): four islands
+# of two 5/1 fingers, M7 M8 M8 M7, over one bar at V(IB)
+set ybb [Y 43.6]
+set isl {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend isl [mos n [X [expr {-6.695 + 3.57*$k}]] [Y 44.33] 5 1 2 1.34 b 0 $ybb]
+}
+set yib [gbar [X -7.795] [X 7.795] $ybb [list [X -7.595] [X 7.595]]]
+strap OUTN 45.0 [concat [pick [lindex $isl 0] {1}] [pick [lindex $isl 3] {1}]]
+strap SN 46.2 [concat [pick [lindex $isl 0] {0 2}] [pick [lindex $isl 3] {0 2}]]
+strap OUTP 47.4 [concat [pick [lindex $isl 1] {1}] [pick [lindex $isl 2] {1}]]
+strap SP 48.6 [concat [pick [lindex $isl 1] {0 2}] [pick [lindex $isl 2] {0 2}]]
+hw m2 [X 7.595] [X $LANE(IB)] $yib 0.3; v2 [X $LANE(IB)] $yib
+
+# Sinks and bias: 18 fingers of 2.5/1 (the unit of every NMOS mirror), in
+# drain-sharing pairs M9 M0 M10 M0 M0 M10 M0 M9 (common centroid of the
+# tail M0 and of the sinks M9/M10) between the diodes MB0 (strip 0 = VBCM)
+# and MB1 (strip 18 = VCP). Gates: VBCM on the top bar, CMC on the bottom.
+set ybt [Y 53.63]; set ybb [Y 50.0]
+set xs [mos n [X -12.06] [Y 50.73] 2.5 1 18 1.34 tbbttbbttttbbttbbt $ybt $ybb]
+set yvb [gbar [X -13.16] [X 13.16] $ybt [list [X -12.96] [X 12.96]]]
+set ycmc [gbar [X -13.16] [X 13.16] $ybb [list [X 12.96]]]
+for {set j 1} {$j <= 17} {incr j 2} {
+    R m1 [expr {[lindex $xs $j]-0.115}] [Y 53.1] [expr {[lindex $xs $j]+0.115}] [Y 55.0]
+}
+set x0 [lindex $xs 0]
+R m1 [expr {$x0-0.115}] [Y 53.1] [expr {$x0+0.115}] [expr {$yvb+0.18}]
+R m1 [X -12.96] [expr {$yvb-0.18}] [expr {$x0+0.115}] [expr {$yvb+0.18}]
+set x18 [lindex $xs 18]
+R m1 [expr {$x18-0.115}] [Y 53.1] [expr {$x18+0.115}] [Y 54.45]
+v1 $x18 [Y 54.3]
+hw m2 $x18 [X $LANE(VCP)] [Y 54.3] 0.3; v2 [X $LANE(VCP)] [Y 54.3]
+strap SN 51.3 [pick $xs {2 16}]
+strap TAIL 52.0 [pick $xs {4 8 10 14}]
+strap SP 52.7 [pick $xs {6 12}]
+hw m2 [X 12.96] [X $LANE(VBCM)] $yvb 0.3; v2 [X $LANE(VBCM)] $yvb
+hw m2 [X 12.96] [X $LANE(CMC)] $ycmc 0.3; v2 [X $LANE(CMC)] $ycmc
+
+# RBN (IB to VBCM, 44 um) and RBP (VBP to VCP, 33 um)
+lassign [rhpo [X 32.5] [Y 29.7] 44] yb yt
+v1 [X 32.5] $yb; hw m2 [X $LANE(IB)] [X 32.5] $yb 0.3; v2 [X $LANE(IB)] $yb
+v1 [X 32.5] $yt; hw m2 [X $LANE(VBCM)] [X 32.5] $yt 0.3; v2 [X $LANE(VBCM)] $yt
+set yrbn $yb
+lassign [rhpo [X 34.0] [Y 33.5] 33] yb yt
+v1 [X 34.0] $yb; hw m2 [X $LANE(VBP)] [X 34.0] $yb 0.3; v2 [X $LANE(VBP)] $yb
+v1 [X 34.0] $yt; hw m2 [X $LANE(VCP)] [X 34.0] $yt 0.3; v2 [X $LANE(VCP)] $yt
+
+# lanes
+lane FN [Y 6.93] [Y 30.3]
+lane FP [Y 4.93] [Y 35.3]
+lane SN [Y 46.2] [Y 51.3]
+lane SP [Y 48.6] [Y 52.7]
+lane TAIL [Y 2.7] [Y 52.0]
+lane VCP $yvcp [Y 54.3]
+lane VBP $yb $yvbp
+lane IB $yrbn $yib
+# outputs down to T2 (and to the CMFB's bus C1), summing nodes down to the
+# m5 buses
+foreach n {OUTN OUTP} dy {45.0 47.4} {
+    lane $n $busy(t2.$n) [Y $dy]
+    vstack [X $LANE($n)] $busy(t2.$n) 3 4
+}
+lane SUMN $busy(m5.SUMN) $padN; vstack [X $LANE(SUMN)] $busy(m5.SUMN) 3 5
+lane SUMP $busy(m5.SUMP) $padP; vstack [X $LANE(SUMP)] $busy(m5.SUMP) 3 5
+
+# supplies: each ring to its spine on m4
+foreach dy {0.3 55.0} n {XVSS XVSS} {
+    vstack [X 30.6] [Y $dy] 1 4
+    hw m4 [X 30.6] [expr {[set $n]+0.6}] [Y $dy] 1.2
+    vstack [set $n] [Y $dy] 4 5
+}
+vstack [X 30.6] [Y 41.0] 1 4
+hw m4 [X 30.6] [expr {$XVDD+0.6}] [Y 41.0] 1.2
+vstack $XVDD [Y 41.0] 4 5
+
+# ================================================================ SC CMFB
+# Seventeen 1/2 switches in a bank over T2, right of the OTA: each set k of
+# Cr is refreshed (K to VBCM, Q to VCM) in one phase and laid across Cc (K to
+# CMC, Q to OUTP/OUTN) in the other. Gates and VCM run down into T2; K, Q,
+# CMC, VBCM and the outputs up into the bus C1 (m4); Cr and Cc stand over
+# C1, each bottom plate down to its bus on m3, each top plate on m5.
+set YPC [expr {$YT2TOP + 0.8 + 4.1}]
+set YC1 [expr {$YPC + 4.6}]
+set C1NETS {VBCM CMC OUTP OUTN K1P Q1P K2P Q2P K1N Q1N K2N Q2N}
+set k 0
+foreach n $C1NETS {
+    set x1 [expr {$n eq "OUTN" ? [X $LANE(OUTN)]-0.3 : ($n eq "OUTP" ? [X $LANE(OUTP)]-0.3 : ($n in {VBCM CMC} ? [X $LANE($n)]-0.3 : 150.0))}]
+    bus c1.$n 4 [expr {$YC1 + 1.5*$k}] $x1 216.0
+    incr k
+}
+# the OTA's lanes onto C1
+foreach n {OUTN OUTP} { v3 [X $LANE($n)] $busy(c1.$n) }
+lane VBCM $busy(c1.VBCM) $yvb; v3 [X $LANE(VBCM)] $busy(c1.VBCM)
+lane CMC $busy(c1.CMC) $ycmc; v3 [X $LANE(CMC)] $busy(c1.CMC)
+
+# the CMFB switches on a 3.5 um pitch, leaving a gap between each two for
+# the capacitors' bottom-plate wires (m3) down to C1
+set CPITCH 3.5
+set items {}
+set gaps {}
+set x [expr {153.0 + 1.15}]
+foreach {sw kk s} {K 1 P Q 1 P C 1 P O 1 P K 2 P Q 2 P C 2 P O 2 P
+                   R 0 X
+                   O 2 N C 2 N Q 2 N K 2 N O 1 N C 1 N Q 1 N K 1 N} {
+    set r [expr {$kk == 1 ? "P1" : "P2"}]
+    set a [expr {$kk == 1 ? "P2" : "P1"}]
+    switch $sw {
+        K { set it [list c1.K$kk$s c1.VBCM $r 2 3] }
+        Q { set it [list c1.Q$kk$s t2.VCM $r 2 2] }
+        C { set it [list c1.K$kk$s c1.CMC $a 2 3] }
+        O { set it [list c1.Q$kk$s c1.OUT$s $a 2 3] }
+        R { set it [list c1.CMC c1.VBCM RST 2 3] }
+    }
+    lassign $it nA nB nEN mA mB
+    lappend items [list $x X $nA $nB t2.$nEN t2.${nEN}B $mA $mB 2 3]
+    lappend gaps [expr {$x + 1.645}]
+    set x [expr {$x + $CPITCH}]
+}
+lassign [bank $YPC $items 150.0 [expr {$XVSS+0.8}]] yvss yvdd xlo xhi
+vstack $XVSS $yvss 1 5
+hw m1 [expr {$xhi-1.0}] [expr {$XVDD+0.8}] $yvdd 0.4
+vstack $XVDD $yvdd 1 5
+
+# capacitors: Cc (11 x 11, CMC to OUTP/OUTN) at the ends, the four Cr
+# (6.9 x 6.9, K on top, Q below) between them
+set ycap [expr {$YC1 + 1.5*11 + 2.0}]
+set x 153.0
+foreach {s top bot} {11 CMC OUTP 6.9 K1P Q1P 6.9 K2P Q2P 6.9 K1N Q1N 6.9 K2N Q2N 11 CMC OUTN} {
+    mim [expr {$x+0.2}] [expr {$ycap+0.2}] $s [expr {$s/2.0 - 0.5}]
+    set xm [expr {$x + 0.2 + $s/2.0}]
+    # bottom plate (m3) down to its bus, in a gap between two switches
+    set xb {}
+    foreach gx $gaps { if {$gx > $x + 0.6 && $gx < $x + $s - 0.2} { set xb $gx; break } }
+    vw m3 $xb $busy(c1.$bot) [expr {$ycap+0.5}] 0.6
+    v3 $xb $busy(c1.$bot)
+    # top plate: via4, m5 down to its bus
+    set xt [expr {$xm + 1.5}]
+    v4 $xt [expr {$ycap + 0.2 + $s/2.0}]
+    vw m5 $xt $busy(c1.$top) [expr {$ycap + 0.2 + $s/2.0}] 1.6
+    v4 $xt $busy(c1.$top)
+    set x [expr {$x + $s + 0.4 + 2.0}]
+}
+
+# ================================================================ spines
+# left: the clocks and VCM that both sections use, m5, joined to their
+# buses by stacked vias
+foreach n {P1 P1B P2 P2B VCM} {
+    set x $SPX($n)
+    set ylo [expr {[lsearch $B1NETS $n] >= 0 ? $YB1 - [lsearch $B1NETS $n] : $YB2 - [lsearch $B2NETS $n]}]
+    set yhi [expr {$YT2 + 1.5*[lsearch $T2NETS $n]}]
+    vw m5 $x [expr {$ylo-0.8}] [expr {$yhi+2.0}] 1.6
+    vstack $x $ylo 3 5
+    vstack $x $yhi 4 5
+    pin $n m5 $x [expr {$yhi+1.5}]
+}
+# right: VSS and VDD, 3 um wide
+vw m5 $XVSS [expr {$YPB-9.0}] [Y 56.0] 3.0
+vw m5 $XVDD [expr {$YPB+10.0}] [Y 42.0] 3.0
+pin VSS m5 $XVSS [Y 55.5]
+pin VDD m5 $XVDD [Y 41.5]
+
+# ================================================================ ports
+foreach n {VIP VIN VREFP VREFN DAP DAN DBP DBN} {
+    pin $n m3 [expr {$XMIN+0.3}] $busy(b2.$n)
+}
+foreach n {DAPB DANB DBPB DBNB} {
+    pin $n m3 [expr {$XMIN+0.3}] $busy(b1.$n)
+}
+foreach n {P1E P1EB P2E P2EB RST RSTB OUTP OUTN} {
+    pin $n m4 [expr {$XMIN+0.3}] $busy(t2.$n)
+}
+pin IB m3 [X $LANE(IB)] [Y 20.0]
+
+select top cell
+gds write $outdir/integ1.gds
+puts "integ1: wrote $outdir/integ1.gds"
+if {[info exists env(LAYOUT_DRC)]} {
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] {
+        puts "DRC: $why ([llength $boxes]) first at [lindex $boxes 0]"
+        incr n [llength $boxes]
+    }
+    puts "DRC total: $n"
+}
+quit -noprompt
