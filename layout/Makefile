@@ -1,0 +1,25 @@
+# Builds integ1's layout from its Magic script, from the project's root:
+#   make -C layout          writes build/layout/integ1.gds
+#   make -C layout drc      the same, then Magic's full DRC in the log
+# signoff (signoff/integ1.toml, signoff/heitrim.toml) reads the GDS, so this
+# runs before `signoff run`. GDS and extraction output stay under build/.
+
+PDK_ROOT ?= /opt/pdk
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ROOT     := ..
+
+.PHONY: all drc clean
+all: $(ROOT)/build/layout/integ1.gds
+
+$(ROOT)/build/layout/integ1.gds: integ1.tcl
+	mkdir -p $(ROOT)/build/layout
+	cd $(ROOT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl </dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q "integ1: wrote" $(ROOT)/build/layout.log || { tail -20 $(ROOT)/build/layout.log; echo "layout: magic did not finish integ1.tcl" >&2; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
+
+drc:
+	cd $(ROOT) && LAYOUT_DRC=1 $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl </dev/null 2>&1 | grep -E "^(DRC|integ1)"
+
+clean:
+	rm -f $(ROOT)/build/layout/integ1.gds
