@@ -18,7 +18,8 @@
 * same in both (IB is 10 uA in both). Measured mean supply of each whole
 * integrator, IB included (benches/settle.sp, signoff sim, schematic, no
 * mismatch): integ1 174 / 165 / 178 uA, integ2 97 / 92 / 99 uA at tt /
-* ss_cold / ff_hot. DC loop gain in integ1's transfer configuration (DC
+* ss_cold / ff_hot; integ1 drawn and extracted: 173.9 / 165.2 / 178.2 uA
+* (signoff sim signoff/integ1.toml settle --corner tt,ss_cold,ff_hot). DC loop gain in integ1's transfer configuration (DC
 * feedback factor 1, benches/stability/integ.sp): 64.0 / 65.8 / 60.1 dB.
 * k must keep 4k an integer (m copies).
 *
@@ -29,6 +30,15 @@
 * RBN/RBP set the Vds of the sinks and folding sources above their Vdsat;
 * they are ratios of a resistor and a current that both come from the
 * reference, so they hold over corners within the resistor's spread.
+*
+* Layout (integ1's, layout/integ1.tcl): M1/M2 as 8 fingers of 6/0.5 in
+* A A B B B B A A on one diffusion; MPB, M3, M4 as 17 fingers of 15/2 (MPB,
+* then drain-sharing pairs M3 M4 M4 M3 M3 M4 M4 M3); MB0, M9, M0, M10, MB1
+* as 18 fingers of 2.5/1 (MB0, pairs M9 M0 M10 M0 M0 M10 M0 M9, MB1); M5/M6
+* and M7/M8 as four islands of two fingers, M5 M6 M6 M5 and M7 M8 M8 M7.
+* Extracted, RBN and RBP become the kit's res_high_po_0p35 model, about
+* 13 % above this file's res_high_po at 0.35 um ("integ1: layout", What
+* the extraction shows).
 *
 * Junction areas: ad = as = 0.29 um * w, pd = ps = 2 (w + 0.29) um (single
 * finger, 0.29 um drain). Device sizes are per side; the two sides of each

@@ -175,3 +175,36 @@ Met while building them (settle, integ_tf, stability body, --samples 0):
   point then balances (10.04 uA in the diode, 10.04 uA in the sink).
 - **noise aborted**: the input source had no AC value. Fix: AC 1 on INP's
   source in the front-end fixture.
+
+## integ1 layout
+
+Met while drawing integ1 (layout/integ1.tcl), each seen in Magic's full
+DRC of the script's output (`make -C layout drc`) or in signoff's LVS
+(`signoff extract signoff/integ1.toml integ1`):
+
+- **The bottom bank's VCM, P1 and P2 wires ran up to the top section's
+  buses** (DRC: met2 and met3 spacing at the top bank, 24 and 64 places).
+  Cause: one table of bus positions held both sections' buses by net name,
+  and T2's VCM, P1 and P2 overwrote B2's before the bottom bank was drawn.
+  Fix: each bus region has its own keys (b1., b2., m5., t2., c1.).
+- **via4 notched the MIM's via3** (DRC: MiM cap contact width < 0.32 um
+  in all 48 units). Cause: Magic keeps one contact type per plane, so the
+  via4 that takes a top plate up to m5 replaced the via3 (mimcc) under it.
+  Fix: the via3 stops 2.4 um short of the unit's right edge and the via4
+  stands there, on the top plate's m4.
+- **MiM cap to unrelated metal3 under 1.34 um** (capm.11, 167 places): the
+  dummies' VSS ring was 1.2 um from the outer capm edges, and the stub to
+  the farthest track of the first channel 1.3 um from column 0. Fix: the
+  ring 1.6 um out from the plates, the first channel 0.6 um wider.
+- **met3 pads under minimum area** (met3.6, 340 places): the via2 and via3
+  pads of stacked vias were 0.42 um square (0.18 um^2). Fix: 0.5 um.
+- **Supply spines 1.0 um apart on met5** (met5.2 needs 1.6 um). Fix: 2 um.
+- **A 0.09 um gap in met1** between a tap rail and its run to the supply
+  spine. Fix: the run overlaps the rail.
+- **A met3 notch of 0.295 um** between the VBCM lane's two via pads (the
+  bias diode's bar and RBN's head). Fix: RBN 0.3 um lower.
+- **Transistor dummies that share a strip are not dropped by LVS** (a
+  scratch cell: a dummy finger with source and drain on the device's end
+  strip and its gate on VSS counted as a second device). signoff drops
+  only dummies whose every terminal is on one net; the OTA rows therefore
+  carry no shared-strip dummies.

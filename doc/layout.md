@@ -1,0 +1,126 @@
+# integ1: layout
+
+integ1 (design/integ1.spice: the first integrator, its OTA ota_fc with
+k = 1, the SC CMFB, the switches and the MIM arrays) is drawn by one Magic
+script, `layout/integ1.tcl`, as the schematic stands. It uses the kit's
+layers through Magic's own types (devices are painted diffusion, poly,
+contacts and metals; the MIM units capm, via3 and met3/met4 plates), and no
+generator or router beyond the script's few drawing procedures.
+
+    make -C layout                          # writes build/layout/integ1.gds
+    make -C layout drc                      # the same, with Magic's full DRC
+    klayout -zz -r layout/integ1_png.py     # doc/integ1_layout.png
+
+![integ1 layout](integ1_layout.png)
+
+## Floorplan
+
+292.3 x 304.5 um, 0.089 mm^2 (signoff's figure integ1.area_um2 = 89005,
+from `signoff run signoff/integ1.toml --only drc,lvs,pex`). From the bottom
+up:
+
+| Band | Contents |
+|---|---|
+| bus B2 (met3) | VIP VIN VCM VREFP VREFN, the NMOS gates P1 P2 DAP DAN DBP DBN |
+| bottom switch bank | the 20 bottom-plate switches, a group of five (input, Cs to VCM, Cdac to VCM, to VREFP, to VREFN) per branch and side, under columns 1, 2, 7 and 8; ptap rail below, ntap rail and nwell above |
+| bus B1 (met3) | the eight bottom-plate nets, the PMOS gates P1B P2B DAPB DANB DBPB DBNB |
+| MIM array | 10 x 8 units of 15.65 x 15.65 um (500 fF), the outer ring dummies; channels between columns carry each column's bottom-plate tracks (met2, left of it) and top-plate tracks (met4, right of it) |
+| top-plate buses (met5) | TAP TBP TAN TBN SUMP SUMN, 1.6 um wide |
+| top switch bank | top plates to VCM (early phases) and to the summing nodes, Ci's and the outputs' reset switches, over columns 0, 1, 8 and 9 |
+| bus T2 (met4) | VCM OUTP OUTN P1 P1B P2 P2B P1E P1EB P2E P2EB RST RSTB |
+| OTA (middle), CMFB (right) | the OTA with its three guard rings and RBN, RBP; the 17 CMFB switches, their bus C1 (met4) and Cc, Cr above it |
+
+P1, P1B, P2, P2B and VCM run between the two sections on met5 spines at
+the left; VSS and VDD on met5 spines at the right. Every port is labelled
+on metal in the top cell (buses' left ends, the spines, the IB lane).
+
+## Matching
+
+**MIM array.** One array holds all 48 units of Cs, Cdac and Ci, both
+branches (A, B) and both sides (P, N), in common centroid: each column has
+a point mirror (column c, row r to 9 - c, 7 - r) with the same units, so
+every group's centroid is the array's centre (4.5, 3.5), and a linear
+gradient gives branch A and branch B the same Cs and the same Cdac (the
+model's branch mismatch is their difference). Each group of four sits in
+four different columns and four different rows; branch A's units of each
+kind stand beside branch B's. Map (row 7 at the top; `.` dummy, tied to
+VSS on both plates; a/A = Cs/Cdac of branch A side P, b/B branch B side P,
+c/C and d/D the same on side N, p/n = Ci of side P/N):
+
+    row 7  .  .  .  .  .  .  .  .  .  .
+    row 6  .  p  n  p  n  d  b  c  a  .
+    row 5  .  B  D  A  C  c  a  d  b  .
+    row 4  .  A  C  B  D  n  p  n  p  .
+    row 3  .  p  n  p  n  D  B  C  A  .
+    row 2  .  b  d  a  c  C  A  D  B  .
+    row 1  .  a  c  b  d  n  p  n  p  .
+    row 0  .  .  .  .  .  .  .  .  .  .
+    col    0  1  2  3  4  5  6  7  8  9
+
+Columns 1, 3, 6, 8 are side P, 2, 4, 5, 7 side N, so both sides interleave
+too. The 32 dummies (the outer ring) keep every active unit's neighbours
+alike; their met3 plates join a VSS ring 1.6 um outside the array.
+
+**OTA.** The input pair is 8 fingers of 6/0.5 on one diffusion, A A B B B
+B A A (M1 = A, M2 = B), every other strip the tail. The PMOS folding
+sources are 17 fingers of 15/2: the diode MPB, then drain-sharing pairs M3
+M4 M4 M3 M3 M4 M4 M3. The NMOS sinks and bias are 18 fingers of 2.5/1: MB0,
+pairs M9 M0 M10 M0 M0 M10 M0 M9, MB1. The cascodes M5/M6 and M7/M8 are
+four islands of two fingers each, M5 M6 M6 M5 and M7 M8 M8 M7. Every pair
+has a common centroid. The input pair has its own ptap guard ring; the
+PMOS rows sit in one nwell with an ntap ring; the NMOS cascodes and sinks
+in a third ring (ptap). The rows carry no transistor dummies (LVS drops
+only dummies whose every terminal is on one net; see Design failures,
+integ1 layout).
+
+**Switches.** Each transmission gate puts its PMOS strips over its NMOS
+strips on one 0.69 um pitch, joined by met1, strapped on met2 between the
+devices; the branches' switches of each kind are identical cells.
+
+## Checks
+
+`signoff run signoff/integ1.toml --only drc,lvs,pex`: drc passed (zero
+errors in the kit's KLayout deck and in Magic's full rules; antenna and
+density rules not run, as signoff notes), lvs passed (158 devices, 59 nets,
+"Circuits match uniquely"), pex passed. The planted layout fault
+(tests/faults/integ1_centroid_typo.patch, a typo in the centroid pattern)
+makes LVS fail: "XCSAP_0 is cap_mim_m3_1 area=979.69 in the schematic and
+area=489.85 in the layout" (`signoff extract` on a patched copy).
+
+## Settling on the extracted netlist
+
+integ1 extracted (capacitance only), clkgen and integ2 as schematics,
+benches/settle.sp, no mismatch:
+
+| Corner | extracted | schematic (no wire loads) | command |
+|---|---|---|---|
+| tt | 116.67 ns | 101.92 ns | `signoff sim signoff/heitrim.toml settle --corner tt,ss_cold,ff_hot -j 2 --samples 0` (extracted), the same with `--schematic` |
+| ss_cold | 140.07 ns | 126.6 ns | the same |
+| ff_hot | 116.71 ns | 99.12 ns | the same |
+
+Limit 200 ns at every corner: met on the extracted netlist. The same
+figures come from `signoff sim signoff/integ1.toml settle --corner
+tt,ss_cold,ff_hot -j 2 --samples 0`. The schematic column runs
+design/integ1.spice as it now stands, without the estimated wire loads that
+it lost when it was drawn.
+
+## What the extraction shows
+
+Wiring capacitance (sum of the extracted netlist's coupling capacitors on
+each net, build/extracted/integ1.spice): summing nodes 416 fF (SUMP) and
+409 fF (SUMN), of which 178 fF to the output is the item below; top plates
+341 to 357 fF; outputs 430 and 436 fF; bottom plates 242 to 261 fF; OTA
+folding nodes 40 and 38 fF.
+
+- Magic adds met4-to-met3 area capacitance under each MIM unit's own top
+  plate, although the capm between them belongs to the top plate's net:
+  about 21.7 fF per 500 fF unit (4.3 %), seen as 87 fF between each Cs
+  (or Cdac) group's plates and 178 fF across each Ci. It scales every
+  capacitor alike, so the ratios hold; settling carries it.
+- The resistors RBN and RBP are extracted as the kit's
+  sky130_fd_pr__res_high_po_0p35, whose model gives about 13 % more
+  resistance at 0.35 um than the schematic's sky130_fd_pr__res_high_po
+  (49.4 against 43.7 kOhm for RBN, l = 44 um, an operating point at tt in
+  a scratch deck that the project does not keep); the
+  cascode bias drops rise in proportion. LVS does not compare resistor
+  bodies.
