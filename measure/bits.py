@@ -175,6 +175,84 @@ def interleave_d(d0_bits, d1_bits):
     return out
 
 
+def level_changes(times, values, vdd):
+    """Times at which a logic level crosses half the supply, with the new level.
+
+    Returns [(t, 1 or 0), ...] in time order; t is linearly interpolated
+    between the two samples that straddle vdd / 2.
+    """
+    if vdd <= 0:
+        raise MeasureError("vdd must be positive")
+    if len(times) < 2 or len(times) != len(values):
+        raise MeasureError("empty or ragged record")
+    half = vdd / 2.0
+    out = []
+    for k in range(1, len(times)):
+        v0, v1 = values[k - 1], values[k]
+        if (v0 > half) == (v1 > half):
+            continue
+        t0, t1 = times[k - 1], times[k]
+        t = t0 + (half - v0) * (t1 - t0) / (v1 - v0)
+        out.append((t, 1 if v1 > half else 0))
+    return out
+
+
+def q_overturns(times, values, t_first_edge, half_period, count, t_settle, vdd):
+    """Changes of the comparator's output Q after its decision.
+
+    Half period k runs from its clock edge e_k = t_first_edge + k *
+    half_period to e_(k+1). The comparator decides just after e_k, so Q may
+    change once, before e_k + t_settle (the decision plus a few ns). Every
+    change at or after e_k + t_settle, and every change beyond the first
+    before it, overturns the decision: the DAC and the registers would use
+    another bit than the comparator took. Returns the overturns as
+    [(k, t), ...]; their number is the figure.
+    """
+    if count <= 0 or half_period <= 0:
+        raise MeasureError("count and half_period must be positive")
+    if not 0.0 < t_settle < half_period:
+        raise MeasureError("t_settle must lie inside the half period")
+    t_end = t_first_edge + count * half_period
+    if t_first_edge < times[0] or t_end > times[-1]:
+        raise MeasureError(f"half periods {t_first_edge:.4g} to {t_end:.4g} s are not all "
+                           f"inside the record ({times[0]:.4g} to {times[-1]:.4g} s)")
+    firsts = set()
+    out = []
+    for t, _ in level_changes(times, values, vdd):
+        if t < t_first_edge or t >= t_end:
+            continue
+        k = int((t - t_first_edge) // half_period)
+        k = min(k, count - 1)
+        early = t < t_first_edge + k * half_period + t_settle
+        if early and k not in firsts:
+            firsts.add(k)
+            continue
+        out.append((k, t))
+    return out
+
+
+def q_decision_delays(times, values, t_first_edge, half_period, count, vdd):
+    """Delay from each clock edge to Q's first change in its half period.
+
+    Half periods in which Q keeps its level give no entry. The largest
+    delay shows how much of q_overturns' t_settle the decisions use.
+    """
+    if count <= 0 or half_period <= 0:
+        raise MeasureError("count and half_period must be positive")
+    t_end = t_first_edge + count * half_period
+    if t_first_edge < times[0] or t_end > times[-1]:
+        raise MeasureError("half periods are not all inside the record")
+    seen, out = set(), []
+    for t, _ in level_changes(times, values, vdd):
+        if t < t_first_edge or t >= t_end:
+            continue
+        k = min(int((t - t_first_edge) // half_period), count - 1)
+        if k not in seen:
+            seen.add(k)
+            out.append(t - (t_first_edge + k * half_period))
+    return out
+
+
 def count_differ(a, b):
     """Number of places in which two equal-length bit lists differ.
 

@@ -138,3 +138,75 @@ def test_unresolved_levels_count_as_differing():
     assert bits.count_differ([0, 1, 1, 1], got) == 1
     with pytest.raises(bits.MeasureError):
         bits.density(got)
+
+
+def q_wave(t_first, half, changes, vdd=1.8, q0=0, edge=0.2e-9, count=10):
+    """Q starting at q0, toggling at each (k, t_after_edge) of changes."""
+    times, vals, q = [0.0], [q0 * vdd], q0
+    for k, dt in sorted(changes):
+        t = t_first + k * half + dt
+        times += [t - edge / 2, t + edge / 2]
+        vals += [q * vdd, (1 - q) * vdd]
+        q = 1 - q
+    times.append(t_first + (count + 1) * half)
+    vals.append(q * vdd)
+    return times, vals
+
+
+def test_q_overturns_known_answer():
+    # decisions 1.3 ns after edges 1, 2 and 5; overturns 11.5 ns after
+    # edges 2 and 7 (the review's first landing: at the end of LATCH)
+    t0, half = 1e-6, T / 2
+    t, v = q_wave(t0, half, [(1, 1.3e-9), (2, 1.3e-9), (2, 11.5e-9),
+                             (5, 1.3e-9), (7, 11.5e-9)])
+    got = bits.q_overturns(t, v, t0, half, 10, 5e-9, 1.8)
+    assert [k for k, _ in got] == [2, 7]
+    assert got[0][1] == pytest.approx(t0 + 2 * half + 11.5e-9, abs=1e-12)
+    # a wrong half period (a factor 2) puts the changes in other windows
+    got2 = bits.q_overturns(t, v, t0, 2 * half, 5, 5e-9, 1.8)
+    # (a decision 1.3 ns after an odd edge then lies mid-window: 4, not 2)
+    assert [k for k, _ in got2] == [0, 1, 2, 3]
+
+
+def test_q_overturns_both_directions_and_edges():
+    t0, half = 1e-6, T / 2
+    # Q rises after edge 0 and falls late in the same half period; then a
+    # fall 1 ns before edge 4 (late in half period 3) and a rise just after
+    # edge 4 (a decision): one overturn each way, none at the decision
+    t, v = q_wave(t0, half, [(0, 1.3e-9), (0, 30e-9), (4, -1e-9), (4, 1.3e-9)])
+    got = bits.q_overturns(t, v, t0, half, 10, 5e-9, 1.8)
+    assert [k for k, _ in got] == [0, 3]
+    # the same with Q starting high: the levels swap, the count does not
+    t, v = q_wave(t0, half, [(0, 1.3e-9), (0, 30e-9), (4, -1e-9), (4, 1.3e-9)], q0=1)
+    assert [k for k, _ in bits.q_overturns(t, v, t0, half, 10, 5e-9, 1.8)] == [0, 3]
+    # a decision and a flip back both inside t_settle: the second counts
+    t, v = q_wave(t0, half, [(6, 1.3e-9), (6, 3e-9)])
+    assert [k for k, _ in bits.q_overturns(t, v, t0, half, 10, 5e-9, 1.8)] == [6]
+    # clean decisions only: none
+    t, v = q_wave(t0, half, [(k, 1.3e-9) for k in range(10)])
+    assert bits.q_overturns(t, v, t0, half, 10, 5e-9, 1.8) == []
+
+
+def test_q_overturns_refuses_bad_input():
+    t0, half = 1e-6, T / 2
+    t, v = q_wave(t0, half, [(1, 1.3e-9)])
+    with pytest.raises(bits.MeasureError):      # more half periods than the record
+        bits.q_overturns(t, v, t0, half, 20, 5e-9, 1.8)
+    with pytest.raises(bits.MeasureError):      # starts before the record
+        bits.q_overturns(t, v, -1e-6, half, 2, 5e-9, 1.8)
+    with pytest.raises(bits.MeasureError):      # settle time past the half period
+        bits.q_overturns(t, v, t0, half, 5, half, 1.8)
+    with pytest.raises(bits.MeasureError):      # ragged record
+        bits.q_overturns(t, v[:-1], t0, half, 5, 5e-9, 1.8)
+    with pytest.raises(bits.MeasureError):      # a garbled file never reaches it
+        bits.read_wrdata(os.path.join(CASES, "wrdata_garbled.txt"), 2)
+
+
+def test_q_decision_delays_known_answer():
+    t0, half = 1e-6, T / 2
+    t, v = q_wave(t0, half, [(1, 1.3e-9), (2, 2.5e-9), (2, 11.5e-9), (5, 0.8e-9)])
+    got = bits.q_decision_delays(t, v, t0, half, 10, 1.8)
+    assert got == pytest.approx([1.3e-9, 2.5e-9, 0.8e-9], abs=1e-12)
+    assert max(got) == pytest.approx(2.5e-9, abs=1e-12)
+    with pytest.raises(bits.MeasureError):
+        bits.q_decision_delays(t, v, t0, half, 20, 1.8)
