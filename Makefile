@@ -6,6 +6,9 @@
 #                 configuration (the README's test command; CI runs it)
 #   make test     the project's own tests alone
 #   make sim B=bench C=corner   one bench at one corner while designing
+#   make dcrec C=corner  after `make sim B=dc C=corner`: a 20 us record of
+#                 the whole channel at a 20 ps step, bit for bit against
+#                 the dc bench's own run (about 75 minutes; not in CI)
 #
 # Nothing here is compiled: the circuits are SPICE subcircuits simulated by
 # ngspice through signoff. Results land under build/ (never committed).
@@ -16,10 +19,13 @@ CONFIGS := signoff/heitrim.toml
 B ?= dc
 C ?= tt
 
-.PHONY: dc check test signoff sim clean
+.PHONY: dc dcrec check test signoff sim clean
 
 dc:
 	$(SIGNOFF) sim signoff/heitrim.toml dc --corner tt
+
+dcrec:
+	$(PYTHON) benches/dc_rec.py build/signoff/heitrim.sim.dc/spec/dc/$(C) 20
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -3,11 +3,11 @@
 
 For each input of -150, 0 and +150 mV (INN at 0 V) it writes one deck,
 title + $SIGNOFF_HEADER + $SIGNOFF_NETLIST + `.param vin=...` + the body in
-benches/dc_body.sp, and runs the three decks as three ngspice processes of
-one thread each, at once. From each run it samples the bit outputs after
-RSTN's release, skips 64 bits of settling and counts the ones of the next
-384 bits twice: from BS (one bit each half period) and from D[1:0] (two
-bits each period, one period late). It prints
+benches/dc_body.sp + the .control below, and runs the three decks as three
+ngspice processes of one thread each, at once. From each run it samples the
+bit outputs after RSTN's release, skips 64 bits of settling and counts the
+ones of the next 384 bits twice: from BS (one bit each half period) and
+from D[1:0] (two bits each period, one period late). It prints
 
     error_fs_pct      worst DC error over the three inputs, counted from the
                       bit stream BS (the locked rows dc_typ and dc_all)
@@ -16,6 +16,12 @@ bits each period, one period late). It prints
     d_unresolved      bits of D[1:0] that sat between the levels
     bs_d_differ       bits in which BS and D[1:0] disagree, an unresolved
                       bit counting as a disagreement (design review R4)
+    q_overturned      changes of the comparator's output Q from 5 ns after
+                      a clock edge to the next edge, and second changes
+                      before it, over the 448 half periods from the first
+                      decision (shared design review, L7)
+    q_dec_ns          the latest first change of Q after its clock edge:
+                      the decision, which must come inside those 5 ns
     density_*         the ones-density of each input (from BS)
     ngspice_s         the longest of the three runs' wall time
 
@@ -39,10 +45,50 @@ T_CLK0 = 101e-9          # 50 % point of CLK's first rising edge (body: 100 ns d
 T_DEC0 = T_CLK0 + 2.5 * T  # first decision after RSTN's release (falling edge of period 2)
 N_SETTLE = 64
 N_COUNT = 384
+T_SETTLE_Q = 5e-9        # Q decides within this of its clock edge (about 1.3 ns at tt)
+T_STOP = 446e-6          # 2.25 periods of reset, 448 bits, D's two periods of latency
 VREFP, VREFN = 1.1, 0.7  # the body's reference sources
 CDAC_OVER_CS = 1.0       # integ1: Cdac = Cs = 2 pF (design value)
 ERROR_WORDS = re.compile(r"^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|"
                          r"could not find a valid modelname", re.M)
+# an operating point that gmin and source stepping missed (tool notes, ngspice)
+OP_FALLBACK = re.compile(r"Transient op started")
+
+# Transient options of this deck alone (signoff's [spice] options reach every
+# deck, the .noise ones too, where KLU is wrong):
+#   klu          the KLU solver: the matrix factor time about halves
+#   chgtol=1e-15 the truncation-error test's charge floor, 1e-14 C by
+#                default, is more than a few-fF logic node holds at 1.8 V:
+#                at 1e-14 the test let steps pass in which the comparator's
+#                latch (Q overturned after its decision, shared design
+#                review L7) or a bit register (D[1:0] against BS, L2) jumped
+#                to its other state with nothing driving it. At 1e-15 a 20 us
+#                record of the channel gives the bits of a 20 ps step
+#                (Design failures, benches)
+#   bypass=1     skips a device whose terminal voltages moved less than the
+#                Newton tolerances since it was last evaluated (its current
+#                still follows to first order); the same bits, about 13 %
+#                less time side by side
+# The largest step stays 20 ns: at 100 ns Q flipped in a quiet half period.
+OPTIONS = "klu bypass=1 chgtol=1e-15"
+STEP = "20n"
+SAVES = ["bs", "d0", "d1", "xdut.q"]
+
+
+def control(step, stop, options, wrfile, tmax=None):
+    """The deck's .control: options, the saved nodes, tran, one wrdata.
+
+    With no tmax the largest step is ngspice's default, the step itself.
+    """
+    vecs = " ".join(f"v({n})" for n in SAVES)
+    tran = f"tran {step} {stop}" + (f" 0 {tmax}" if tmax else "")
+    return (".control\n"
+            "set num_threads=1\n"
+            f"option {options}\n"
+            f"save {' '.join(SAVES)}\n"
+            f"{tran}\n"
+            f"wrdata {wrfile} {vecs}\n"
+            ".endc\n.end\n")
 
 
 def fail(msg):
@@ -57,25 +103,57 @@ def env(name):
     return v
 
 
-def run_one(vin, tag, header, netlist, body, outdir, corner):
-    wd = os.path.join(outdir, f"dc_{tag}")
-    os.makedirs(wd, exist_ok=True)
-    deck = os.path.join(wd, "dc.sp")
-    with open(deck, "w") as f:
-        f.write(f"* dc bench, vin = {vin} V, at {corner}, written by benches/dc.py\n")
+def write_deck(path, title, header, netlist, vin, body, ctl):
+    with open(path, "w") as f:
+        f.write(f"* {title}\n")
         f.write(header)
         f.write(netlist)
         f.write(f".param vin={vin}\n")
         f.write(body.replace("$ROOT", ROOT))
+        f.write(ctl)
+
+
+def run_deck(deck, wd, log_name):
+    """Run one deck in wd; returns (seconds, error or None)."""
     t0 = time.time()
-    with open(os.path.join(wd, "dc.log"), "w") as log:
+    log_path = os.path.join(wd, log_name)
+    with open(log_path, "w") as log:
         rc = subprocess.call(["ngspice", "-b", deck], cwd=wd, stdout=log,
                              stderr=subprocess.STDOUT)
     secs = time.time() - t0
-    text = open(os.path.join(wd, "dc.log")).read()
+    text = open(log_path).read()
     if rc != 0 or ERROR_WORDS.search(text):
-        return tag, wd, secs, f"ngspice failed (exit {rc}), see {wd}/dc.log"
-    return tag, wd, secs, None
+        return secs, f"ngspice failed (exit {rc}), see {log_path}"
+    if OP_FALLBACK.search(text):
+        return secs, f"the operating point fell back to a transient one, see {log_path}"
+    return secs, None
+
+
+def run_one(vin, tag, header, netlist, body, outdir, corner):
+    wd = os.path.join(outdir, f"dc_{tag}")
+    os.makedirs(wd, exist_ok=True)
+    deck = os.path.join(wd, "dc.sp")
+    write_deck(deck, f"dc bench, vin = {vin} V, at {corner}, written by benches/dc.py",
+               header, netlist, vin, body, control(STEP, T_STOP, OPTIONS, "dc_bits.txt"))
+    secs, err = run_deck(deck, wd, "dc.log")
+    return tag, wd, secs, err
+
+
+def read_bits(path, vdd, n_bits):
+    """BS bits, D[1:0] bits (None where unresolved) and Q's record.
+
+    n_bits counts from the first decision after RSTN's release; it must be
+    even (D carries pairs).
+    """
+    t, bs, d0, d1, q = bits.read_wrdata(path, 4)
+    # BS: bit j is valid from its decision edge + gap until the next edge
+    bs_bits = bits.sample_bits(t, bs, T_DEC0 + T / 4, T / 2, n_bits, vdd)
+    # D[1:0]: bits 2j and 2j+1 (a_k, b_k of one period) stand on D0, D1
+    # two periods after the period that decided them, sampled mid-period
+    t_d = T_CLK0 + (2 + 2) * T + T / 2
+    d0_bits = bits.sample_levels(t, d0, t_d, T, n_bits // 2, vdd)
+    d1_bits = bits.sample_levels(t, d1, t_d, T, n_bits // 2, vdd)
+    return bs_bits, bits.interleave_d(d0_bits, d1_bits), (t, q)
 
 
 def main():
@@ -95,22 +173,20 @@ def main():
             fail(f"input {tag}: {err}")
 
     vrefin = bits.v_ref_in(VREFP, VREFN, CDAC_OVER_CS, gain=1.0)
-    pairs_bs, pairs_d, differ, unresolved = [], [], 0, 0
+    n_all = N_SETTLE + N_COUNT
+    pairs_bs, pairs_d, differ, unresolved, overturned, dec = [], [], 0, 0, 0, []
     for (vin, tag), (_, wd, secs, _) in zip(VINS, results):
         try:
-            t, bs, d0, d1 = bits.read_wrdata(os.path.join(wd, "dc_bits.txt"), 3)
-            # BS: bit j is valid from its decision edge + gap until the next edge
-            bs_bits = bits.sample_bits(t, bs, T_DEC0 + N_SETTLE * T / 2 + T / 4,
-                                       T / 2, N_COUNT, vdd)
-            # D[1:0]: bits 2j and 2j+1 (a_k, b_k of one period) stand on D0, D1
-            # two periods after the period that decided them, sampled mid-period
-            k0 = 2 + N_SETTLE // 2        # period of the first counted pair
-            t_d = T_CLK0 + (k0 + 2) * T + T / 2
-            d0_bits = bits.sample_levels(t, d0, t_d, T, N_COUNT // 2, vdd)
-            d1_bits = bits.sample_levels(t, d1, t_d, T, N_COUNT // 2, vdd)
-            d_bits = bits.interleave_d(d0_bits, d1_bits)
+            bs_all, d_all, (t, q) = read_bits(os.path.join(wd, "dc_bits.txt"), vdd, n_all)
+            bs_bits, d_bits = bs_all[N_SETTLE:], d_all[N_SETTLE:]
+            over = bits.q_overturns(t, q, T_DEC0, T / 2, n_all, T_SETTLE_Q, vdd)
+            dec += bits.q_decision_delays(t, q, T_DEC0, T / 2, n_all, vdd)
         except bits.MeasureError as e:
             fail(f"input {tag}: {e}")
+        overturned += len(over)
+        for k, tk in over[:5]:
+            print(f"dc: input {tag}: Q changed {1e9 * (tk - T_DEC0 - k * T / 2):.2f} ns "
+                  f"after edge {k} (t = {1e6 * tk:.4f} us)", file=sys.stderr)
         dens_bs = bits.density(bs_bits)
         differ += bits.count_differ(bs_bits, d_bits)
         unresolved += sum(1 for b in d_bits if b is None)
@@ -120,12 +196,16 @@ def main():
             dens_d = bits.density(d_bits)
             pairs_d.append((dens_d, vin))
             print(f"density_d_{tag} = {dens_d:.6f}")
+    if not dec:
+        fail("Q never changed after RSTN's release")
     e_bs = bits.worst_error_fs_pct(pairs_bs, vrefin)
     print(f"error_fs_pct = {e_bs:.4f}")
     if len(pairs_d) == len(VINS):
         print(f"error_fs_d_pct = {bits.worst_error_fs_pct(pairs_d, vrefin):.4f}")
     print(f"d_unresolved = {unresolved}")
     print(f"bs_d_differ = {differ}")
+    print(f"q_overturned = {overturned}")
+    print(f"q_dec_ns = {1e9 * max(dec):.3f}")
     print(f"ngspice_s = {max(r[2] for r in results):.1f}")
 
 

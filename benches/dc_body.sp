@@ -1,6 +1,8 @@
 * dc bench body: the whole channel, gain 1, from RSTN release. benches/dc.py
 * writes the title, signoff's header and netlist and a line `.param vin=...`
-* before this body, one deck for each input.
+* before this body and its .control (options, saved nodes, tran) after it,
+* one deck for each input; benches/dc_rec.py reruns the same body with a
+* 20 ps step for a short record.
 *
 * Sources, each through a real source impedance with real edges:
 *   supplies {vdd} (ideal: the bench's regulated rails), through 1 ohm
@@ -43,14 +45,3 @@ XDUT VDDA 0 VDDD 0 INP INN VREFP VREFN VCM CLK RSTN LO LO
 CBS BS 0 10f
 CD1 D1 0 10f
 CD0 D0 0 10f
-
-.control
-save bs d0 d1 xdut.out xdut.x2p xdut.x2n
-* 20 ns largest step: the step still shrinks at every edge; 5 ns doubled the
-* run time (24 us of the whole channel: 61 s against 33 s, tt) and the
-* comparator sees the second integrator's swing, not microvolts
-tran 20n 446u
-wrdata dc_bits.txt v(bs) v(d0) v(d1)
-wrdata dc_analog.txt v(xdut.out) v(xdut.x2p) v(xdut.x2n)
-.endc
-.end
