@@ -56,8 +56,8 @@ echo "note: noise 1 Hz-2 kHz, input-referred, from xm1 $&inoise_total.m.xop.xm1.
 echo "note: noise 1 Hz-2 kHz, input-referred, from xm2 $&inoise_total.m.xop.xm2.msky130_fd_pr__nfet_01v8_lvt V rms"
 echo "note: noise 1 Hz-2 kHz, input-referred, from xm3 $&inoise_total.m.xop.xm3.msky130_fd_pr__pfet_01v8_lvt V rms"
 echo "note: noise 1 Hz-2 kHz, input-referred, from xm4 $&inoise_total.m.xop.xm4.msky130_fd_pr__pfet_01v8_lvt V rms"
-echo "note: noise 1 Hz-2 kHz, input-referred, from xm10 $&inoise_total.m.xop.xm10.msky130_fd_pr__nfet_01v8 V rms"
-echo "note: noise 1 Hz-2 kHz, input-referred, from xm11 $&inoise_total.m.xop.xm11.msky130_fd_pr__nfet_01v8 V rms"
+echo "note: noise 1 Hz-2 kHz, input-referred, from xm10 $&inoise_total.m.xop.xm10.msky130_fd_pr__nfet_01v8_lvt V rms"
+echo "note: noise 1 Hz-2 kHz, input-referred, from xm11 $&inoise_total.m.xop.xm11.msky130_fd_pr__nfet_01v8_lvt V rms"
 echo "note: noise 1 Hz-2 kHz, input-referred, from xm5 $&inoise_total.m.xop.xm5.msky130_fd_pr__nfet_01v8 V rms"
 echo "note: noise 1 Hz-2 kHz, input-referred, from xm6 $&inoise_total.m.xop.xm6.msky130_fd_pr__pfet_01v8_lvt V rms"
 echo "note: noise 1 Hz-2 kHz, input-referred, from xm8 $&inoise_total.m.xop.xm8.msky130_fd_pr__nfet_01v8 V rms"

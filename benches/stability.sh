@@ -21,6 +21,17 @@ sed -e 's/^\.subckt bias \(.*\)$/.subckt bias_loops \1 FB FBG NB NBG/' \
 for pat in '^\.subckt bias_loops .* FB FBG NB NBG$' '^XMA da FBG tail ' '^XMN2 nx NBG nr ' '^\.ends bias_loops$'; do
   grep -q "$pat" "$SIGNOFF_DIR/bias_loops.spice" || { echo "stability: bias.spice no longer has the loop nets the split expects ($pat)" >&2; exit 2; }
 done
+# pgia's loops: split each op-amp's output net of design/pgia.spice at the
+# op-amp (o1a, o2a, o3a on the op-amp's side) into pgia_loops, both halves
+# brought out as ports for the probes of benches/stability/pgia.sp
+sed -e 's/^\.subckt pgia \(.*\)$/.subckt pgia_loops \1 o1 o1a o2 o2a o3 o3a/' \
+    -e 's/^XA1 LSP inn1 o1 IB_A1 VDD VSS opamp2s$/XA1 LSP inn1 o1a IB_A1 VDD VSS opamp2s/' \
+    -e 's/^XA2 LSN inn2 o2 IB_A2 VDD VSS opamp2s$/XA2 LSN inn2 o2a IB_A2 VDD VSS opamp2s/' \
+    -e 's/^XA3 p3 n3 o3 IB_A3 VDD VSS opamp2s$/XA3 p3 n3 o3a IB_A3 VDD VSS opamp2s/' \
+    -e 's/^\.ends pgia$/.ends pgia_loops/' design/pgia.spice > "$SIGNOFF_DIR/pgia_loops.spice"
+for pat in '^\.subckt pgia_loops .* o1 o1a o2 o2a o3 o3a$' '^XA1 LSP inn1 o1a IB_A1 ' '^XA2 LSN inn2 o2a IB_A2 ' '^XA3 p3 n3 o3a IB_A3 ' '^\.ends pgia_loops$'; do
+  grep -q "$pat" "$SIGNOFF_DIR/pgia_loops.spice" || { echo "stability: pgia.spice no longer has the op-amp outputs the split expects ($pat)" >&2; exit 2; }
+done
 for b in "${bodies[@]}"; do
   echo "note: stability body $(basename "$b" .sp)"
   bash benches/run_deck.sh "$b" "stab_$(basename "$b" .sp)"

@@ -1,73 +1,130 @@
 * opamp2s: NMOS-input folded cascode + common-source second stage, RC Miller.
 * Used three times in pgia (A1, A2, A3). Ports: INP INN OUT IB VDD VSS.
 * IB: 10 uA sourced into the pin by the bias block; every bias here is made
-* from it. Current from VDD at tt: 2 x 30 uA (folding sources) + 60 uA (second
-* stage) + 15 uA (cascode bias branches): 150 uA with IB at tt (opamp_ac).
+* from it. Current from VDD: 2 x 30 uA (folding sources) + 60 uA (second
+* stage) + 10 uA (VBP diode) + 3 x 5 uA (VBNC, VBPC and VBPL branches):
+* 145 uA with IB = 10 uA.
+* Headroom (the shared design review, L1 and L10): at 1.62 V every device of
+* the signal path keeps its Vds above its Vdsat over the level shifter's
+* whole output window; benches/headroom.sp prints the margins.
 * Junction areas: ad = as = 0.29 um * w, pd = ps = 2 * (w + 0.29 um), one finger.
 .subckt opamp2s INP INN OUT IB VDD VSS
 
 * ---- bias from IB ---------------------------------------------------------
-* MB1: diode for IB; the tail mirrors it 4:1, w/l large so that the tail
-* keeps saturation with 0.15 V of drain-source at the 0.45 V input floor.
-XMB1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* MB2: sinks 10 uA from the PMOS bias diode (makes VBP).
-XMB2 vbpd IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* MB3: sinks 5 uA through the PMOS cascode-bias diode (makes VBPC).
-XMB3 vbpc IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* PMOS bias diode: one unit of the degenerated PMOS source (pfet w=16 l=4 over
-* 25 k), so each source below is an integer number of the same unit.
+* NMOS unit: nfet_01v8 w = 40, l = 1 at 10 uA (W/L 40: Vdsat 0.05-0.07 V),
+* so that the tail, four units, keeps saturation at the lowest input
+* (ff, 85 C, INP = -250 mV: the tail sits about 0.13 V above VSS; with a
+* W/L of 10 unit it kept 14 mV over Vdsat, review L10).
+* MB1: diode for IB.
+XMB1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* MB2: one unit, sinks 10 uA from the PMOS unit diode (makes VBP).
+XMB2 vbpd IB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* MB3, MB4: half units, 5 uA each, for the VBPC replica and the VBPL diode.
+XMB3 vbpc IB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB4 vbpl IB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* PMOS unit: pfet_01v8_lvt w = 32, l = 2 (64 um2, the area of the first
+* cut's 16/4 for the same flicker and Vth mismatch, at 4x its W/L: Vdsat
+* 0.13-0.19 V at 10 uA instead of 0.21-0.33 V) over a 25 k res_high_po
+* (0.25 V of degeneration). The unit's diode sets VBP; each source below is
+* an integer number of units.
 XRPB VDD spb VSS sky130_fd_pr__res_high_po w=1.41 l=110
-XMPB vbpd vbpd spb VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* VBPC diode: long, narrow PMOS so its |Vgs| (about 1.0 V) leaves the folding
-* sources 0.25 V of degeneration plus their Vdsat.
-XMPC vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB vbpd vbpd spb VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* VBPC, the PMOS cascodes' gate, from a replica of the folding source's own
+* drop (review L1): 5 uA through two 25 k segments in series drops the same
+* 0.25 V as the sources' degeneration (same segment, so the same share of
+* head and body), and a narrow lvt diode of the cascodes' length hangs from
+* it: VBPC = VDD - 0.25 V - |Vgs(MPC)|. The cascode's source (f1, f2) then
+* sits |Vgs(MPC)| - |Vgs(M6)| under the sources' resistor node: that is
+* the sources' Vds, the same at every supply (w = 1, l = 1.5 at 5 uA
+* against M6's w = 30 at 10 uA: 15x the current density; it leaves the
+* sources 89 mV and the cascodes 110 mV over Vdsat at the worst corners,
+* headroom), while the supply's whole change falls on the cascodes. The
+* first cut's standard pfet diode from VDD left the cascode 74 mV of Vds
+* at ff, 85 C, 1.62 V, and a mismatch sample's offset moved 714 uV there.
+XRPC1 VDD spc1 VSS sky130_fd_pr__res_high_po w=1.41 l=110
+XRPC2 spc1 spc VSS sky130_fd_pr__res_high_po w=1.41 l=110
+XMPC vbpc vbpc spc VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBPL, the second stage's load gate: a plain lvt diode at 5 uA, no
+* degeneration, so the load needs only its Vdsat under VDD (0.13-0.19 V).
+* The first cut's load, 6 degenerated units, needed 0.25 V + Vdsat: it went
+* 42 mV into triode with A1's output at 1.22 V (ss, -40 C, 1.62 V, +250 mV)
+* and 66 mV with A3's at 1.09 V (ff, 85 C, 1.62 V) (review L10).
+XMPL vbpl vbpl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * VBNC: 5 uA from a half-unit PMOS source into a narrow NMOS diode over
-* 70 k (about 1.25 V): the cascodes' Vgs plus the bottom mirror's 0.2 V of
-* degeneration and its Vdsat.
+* 44 k (about 1.1-1.2 V): the NMOS cascodes' Vgs plus the bottom mirror's
+* drain room, split so that the x-side cascode (its drain at the second
+* stage's Vgs, 0.6 V) and the mirror below it both keep 70 mV or more over
+* Vdsat (headroom; 70 k left the x-side cascode 38 mV in triode at ff,
+* 85 C, 1.98 V).
 XRPN VDD spn VSS sky130_fd_pr__res_high_po w=1.41 l=221
-XMPN vbnc vbpd spn VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPN vbnc vbpd spn VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNC vbnc vbnc snc VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRNC snc VSS VSS sky130_fd_pr__res_high_po w=1.41 l=310
+XRNC snc VSS VSS sky130_fd_pr__res_high_po w=1.41 l=194
+
+* ---- bias-line filters ----------------------------------------------------
+* Each bias line reaches its gates through 100 k (res_high_po w = 0.35,
+* l = 100) with a 400 um2 MOS capacitor (about 3.4 pF, to the rail its
+* gates are referred to): a pole near 0.5 MHz. The bias devices' noise
+* (MB1..MB4, the diodes) is common mode and cancels at low frequency, but
+* not above the mirror's pole: in A3 it made most of OUT's noise above
+* 10 MHz (noise, tt: 208 uV of 343 uV from MB1 alone), which the
+* modulator's sampling folds into band (review L4). The gates draw no
+* current, so the filters set no bias; they also lifted the A1/A2 loops'
+* gain margins by about 2 dB (stability).
+XRF1 IB ibt VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XCF1 VSS ibt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRF2 vbpd vbpf VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XCF2 VDD vbpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRF3 vbpc vbcf VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XCF3 VDD vbcf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRF4 vbpl vblf VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XCF4 VDD vblf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---- first stage ----------------------------------------------------------
-* Tail: 40 uA (4 x MB1), short enough to stay saturated at 0.15 V.
-XM5 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* Tail: 40 uA, four NMOS units (one draw for the four, MB1's geometry).
+XM5 tail ibt VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 mult=4 m=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * Input pair: lvt for headroom at the 0.45 V floor; 4 x (100/2) = 800 um2 each
 * for flicker (weak inversion at 20 uA, gm about 0.45 mS). Separate instances:
 * each mismatches on its own draw.
 XM1 f2 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=2 mult=4 m=4 ad=29 as=29 pd=200.6 ps=200.6
 XM2 f1 INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=2 mult=4 m=4 ad=29 as=29 pd=200.6 ps=200.6
 * Folding sources: 3 units each (30 uA), 8.3 k degeneration (0.25 V) so that
-* gm_eff is about 1/(8.3 k) = 0.12 mS, 0.2 of the pair's gm: their flicker
-* and offset reach the input divided by 5.
+* gm_eff is about 1/(8.3 k) = 0.12 mS, under 0.3 of the pair's gm: their
+* flicker and offset reach the input divided by 4 or more.
 XR3 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=110 mult=3 m=3
 XR4 VDD s4 VSS sky130_fd_pr__res_high_po w=1.41 l=110 mult=3 m=3
-XM3 f1 vbpd s3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 mult=3 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM4 f2 vbpd s4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 mult=3 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* PMOS cascodes: 10 uA each, wide and short for a low Vgs and a fast fold.
-XM6 d1 vbpc f1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM7 x vbpc f2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* NMOS cascodes.
-XM8 d1 vbnc n1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM9 x vbnc n2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Bottom mirror (low-voltage cascode, gate on d1): 160 um2 each for flicker,
-* over 20 k (0.2 V) so that gm_eff is about 0.035 mS, under 0.1 of the pair's.
-* lvt: its gate, d1, sits about 0.15 V lower than with nfet_01v8 (0.80 V
-* against 0.92-1.0 V at tt), which the PMOS cascode above needs at 1.62 V:
-* with nfet_01v8 that cascode fell into triode (55 mV of Vds) and one
-* mismatch sample's offset moved 850 uV between 1.62 and 1.8 V (trim_op,
-* tt sample 18); with lvt it moves 26 uV (same sample, same run folder).
-XM10 n1 d1 s10 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XM11 n2 d1 s11 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XM3 f1 vbpf s3 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 mult=3 m=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM4 f2 vbpf s4 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 mult=3 m=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* PMOS cascodes: 10 uA each, gate at VBPC (above). l = 1.5 for their
+* gm/gds (about 40, against 21 at l = 0.5): the first stage's output
+* resistance is this times the folding node's, and the op-amp drives the
+* string and A3's inputs, so the loop gain at gain 64 sets the gain's
+* error and its drift (review L3: at l = 0.5 gain 64 read 0.25 % low at
+* ss, 85 C and drifted 0.25 % over -40..85 C; now 0.03 %, pgia_gain).
+* W/L = 20 keeps Vdsat near 0.15 V; the gate area (45 um2) on the folding
+* node stays small enough for the loops' margins (stability).
+XM6 d1 vbcf f1 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM7 x vbcf f2 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* NMOS cascodes: w = 16 for Vdsat under 0.1 V (w = 4 ran at 0.15 V).
+XM8 d1 vbnc n1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM9 x vbnc n2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Bottom mirror (low-voltage cascode, gate on d1): lvt w = 56, l = 2.8
+* (157 um2 each for flicker) over 20 k (0.2 V), so that gm_eff is about
+* 0.04 mS, under 0.1 of the pair's. W/L = 20 holds its gate, d1, near
+* 0.65-0.76 V and its own Vdsat near 0.08 V, which leaves the PMOS cascode
+* above it and the mirror itself room at 1.62 V;
+* with W/L = 2.5 (20/8) d1 sat near 0.85-0.9 V and the mirror itself kept
+* only 2-36 mV over Vdsat at ff, 85 C, 1.62 V (review L10).
+XM10 n1 d1 s10 VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=2.8 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XM11 n2 d1 s11 VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=2.8 ad=16.24 as=16.24 pd=112.58 ps=112.58
 XR10 s10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=88
 XR11 s11 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=88
 
 * ---- second stage ---------------------------------------------------------
 * Common source, 60 uA: gm about 0.8 mS puts its pole (2 pF load) above 2x GBW.
 XM12 OUT x VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6
-* Load: 6 units of the PMOS source.
-XR13 VDD s13 VSS sky130_fd_pr__res_high_po w=1.41 l=110 mult=6 m=6
-XM13 OUT vbpd s13 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 mult=6 m=6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Load: 12 copies of the VBPL diode, 60 uA (one draw: a sum of 12 units).
+XM13 OUT vblf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 mult=12 m=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Miller compensation: Cc = 2 x 1.8 pF (30 x 30 um MIM) = 3.6 pF sets
 * GBW = gm1 / (2 pi Cc), about 20 MHz from the slope (opamp_ac, tt).
 * Rz = 5.7 k (221 + 225.3 ohm/um x 24.25 um), above 1/gm2 (1 k): its left-half-

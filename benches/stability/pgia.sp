@@ -3,26 +3,36 @@
 *   A1/A2 common mode and differential mode at gains 1, 8, 64, both loops
 *   broken together at the op-amp outputs (probes excited in the same sign for
 *   CM, opposite for DM; by symmetry probe 1 then reads that mode's loop);
-*   A3's loop (2 pF kit MIM behind 300 ohm at OUT), at gain 1.
-* Body for benches/run_deck.sh (cell opamp2s from signoff).
+*   A3's loop, at gain 1, broken at A3's output (before R_F).
+* Body for benches/run_deck.sh, run by benches/stability.sh, which writes
+* pgia_loops.spice into the run folder from design/pgia.spice itself (the
+* shared design review, L5): the subcircuit renamed, each op-amp's output
+* net split at the op-amp (o1a, o2a, o3a the op-amp side, o1, o2, o3 the
+* network side), both halves brought out as ports. No copy of pgia's
+* network is kept here. IB_A1..IB_A3 come from the bias block (review L9),
+* loaded as in the channel (the level shifter on IB_LS and IU_REF, the
+* OTAs' NMOS diodes on IB_OTA1/2); cells bias, level_shifter, opamp2s from
+* signoff. OUT carries the modulator's sampling load (200 ohm, 2 pF MIM).
 * For each loop: "note: loop NAME", then pm_deg and gm_db. Where the phase
 * never reaches -180 deg up to 10 GHz, gm_db is the attenuation at the
 * frequency of the most negative phase, and a note line says so.
 * Loop gain T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(a)/v(b), Ti = i_a/i_b,
 * with a the op-amp output (driving side) and b the network side of the probe
 * (checked on a circuit of known loop gain, T = 5 and a pole, before use).
+.include pgia_loops.spice
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
+VRP vrp_s 0 1.1
+RRP vrp_s vrefp 100
+VRN vrn_s 0 0.7
+RRN vrn_s vrefn 100
 VLP lsp_s 0 dc 0.7
 VLN lsn_s 0 dc 0.7
 RLP lsp_s lsp 2k
 RLN lsn_s lsn 2k
 VCMS vcm_s 0 dc 0.9
 RCM vcm_s vcm 100
-IB1 vdd ib1 10u
-IB2 vdd ib2 10u
-IB3 vdd ib3 10u
 VS1 s1_s 0 dc 0
 VS8 s8_s 0 dc 0
 VS64 s64_s 0 dc 0
@@ -36,53 +46,40 @@ RS1B s1b_s s1b 1k
 RS8B s8b_s s8b 1k
 RS64B s64b_s s64b 1k
 
-* ==== COPY of pgia's loops (design/pgia.spice), same devices and sizes; ====
-* ==== only the probes are added, at the three op-amp outputs.            ====
-XA1 lsp inn1 o1a ib1 vdd vss opamp2s
+* the bias block and its loads, as in the channel
+XB vrefp vrefn ib_ls iu_ref ib1 ib2 ib3 ib_ota1 ib_ota2 vdd vss bias
+VIN in_s 0 0
+RINP in_s inp 50
+RINN in_s inn 50
+RT7 vdd t7 1k
+RT6 vss t6 1k
+RT5 vss t5 1k
+RT4 vss t4 1k
+RT3 vss t3 1k
+RT2 vss t2 1k
+RT1 vss t1 1k
+RT0 vss t0 1k
+RSH vss short 1k
+XLS inp inn short t7 t6 t5 t4 t3 t2 t1 t0 lsx lsy ib_ls iu_ref vdd vss level_shifter
+XMO1 ib_ota1 ib_ota1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO2 ib_ota2 ib_ota2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pgia from design/pgia.spice, its three op-amp outputs split for the probes
+XP lsp lsn out vcm s1 s8 s64 s1b s8b s64b ib1 ib2 ib3 vdd vss o1 o1a o2 o2a o3 o3a pgia_loops
 VPR1 o1 o1a dc 0 ac 0
 IPR1 0 o1a dc 0 ac 0
-XA2 lsn inn2 o2a ib2 vdd vss opamp2s
 VPR2 o2 o2a dc 0 ac 0
 IPR2 0 o2a dc 0 ac 0
-XRA1 o1 t8p vss sky130_fd_pr__res_high_po w=5.73 l=61.9
-XRB1 t8p t64p vss sky130_fd_pr__res_high_po w=5.73 l=6.59
-XRM t64p t64n vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-XRB2 t64n t8n vss sky130_fd_pr__res_high_po w=5.73 l=6.59
-XRA2 t8n o2 vss sky130_fd_pr__res_high_po w=5.73 l=61.9
-XS1N1 o1 s1 inn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1P1 o1 s1b inn1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS8N1 t8p s8 inn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS8P1 t8p s8b inn1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS64N1 t64p s64 inn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS64P1 t64p s64b inn1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1N2 o2 s1 inn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1P2 o2 s1b inn2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS8N2 t8n s8 inn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS8P2 t8n s8b inn2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS64N2 t64n s64 inn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS64P2 t64n s64b inn2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCF1A o1 inn1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCF1B o1 inn1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCF2A o2 inn2 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCF2B o2 inn2 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XR3A o1 p3 vss sky130_fd_pr__res_high_po w=1.41 l=87.5
-XR3B p3 vcm vss sky130_fd_pr__res_high_po w=1.41 l=87.5
-XR3C o2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=87.5
-XR3D n3 out vss sky130_fd_pr__res_high_po w=1.41 l=87.5
-XCF3 n3 out sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCF4 p3 vcm sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XA3 p3 n3 outa ib3 vdd vss opamp2s
-VPR3 out outa dc 0 ac 0
-IPR3 0 outa dc 0 ac 0
-* ==== end of the copy ====
+VPR3 o3 o3a dc 0 ac 0
+IPR3 0 o3a dc 0 ac 0
 
-* A3's load: the modulator's sampling switch and capacitor
-RL out ol 300
+* the modulator's sampling load on OUT: switch and 2 pF kit MIM
+RL out ol 200
 XCL ol vcm sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set wr_singlescale
-save v(vdd) v(o1a) v(o1) vpr1#branch v(outa) v(out) vpr3#branch
+save v(vdd) v(o1a) v(o1) vpr1#branch v(o3a) v(o3) vpr3#branch
 op
 let vd = v(vdd)
 set vdv = "$&vd"
@@ -152,8 +149,8 @@ foreach icase 1 2 3 4 5 6 7
   ac dec 20 1 10g
   set pv = $curplot
   if $icase = 7
-    let va = v(outa)
-    let vb = v(out)
+    let va = v(o3a)
+    let vb = v(o3)
   else
     let va = v(o1a)
     let vb = v(o1)
