@@ -2,7 +2,8 @@
 * bias + level_shifter, no mismatch, inputs shorted at 0 V, code 128.
 * Prints vsys_uv = LSP - LSN in uV (limit: |vsys| <= 100 uV at each corner).
 * The reference comes from the bench through 100 ohm; the op-amps' bias
-* inputs are loaded by NMOS diodes as in opamp2s (w = 10, l = 1).
+* inputs are loaded by NMOS diodes: the op-amps' MB1 (w = 40, l = 1) and
+* stand-ins for the OTAs (w = 10, l = 1).
 VDD vdd 0 {vdd}
 VRP vrp_s 0 1.1
 RRP vrp_s vrefp 100
@@ -27,9 +28,9 @@ RSH lo_s short 1k
 XB vrefp vrefn ib_ls iu_ref ib_a1 ib_a2 ib_a3 ib_ota1 ib_ota2 vdd 0 bias
 XLS inp inn short t7 t6 t5 t4 t3 t2 t1 t0 lsp lsn ib_ls iu_ref vdd 0 level_shifter
 * loads: the op-amps' and OTAs' NMOS diodes
-XL1 ib_a1 ib_a1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XL2 ib_a2 ib_a2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XL3 ib_a3 ib_a3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XL1 ib_a1 ib_a1 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XL2 ib_a2 ib_a2 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XL3 ib_a3 ib_a3 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XL4 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XL5 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 .control
