@@ -278,8 +278,9 @@ set XL(1) [expr {$PW + 6.8}]
 for {set i 2} {$i <= 8} {incr i} { set XL($i) [expr {$XL([expr {$i-1}]) + $PW + 11.8}] }
 set XL(9) [expr {$XL(8) + $PW + 6.4}]
 for {set i 0} {$i <= 9} {incr i} { set XR($i) [expr {$XL($i) + $PW}] }
-for {set j 0} {$j <= 7} {incr j} { set YB($j) [expr {$j * $PY}] }
-set YTOP [expr {$YB(7) + $PW}]
+set NR 8                ;# core rows: 8 units of each column (Ci = 8 pF a side)
+for {set j 0} {$j <= $NR+1} {incr j} { set YB($j) [expr {$j * $PY}] }
+set YTOP [expr {$YB([expr {$NR+1}]) + $PW}]
 set XMIN -24.0                      ;# left edge: port labels of the buses
 set XMAX [expr {$XR(9) + 1.2}]      ;# right end of the buses
 
@@ -302,16 +303,16 @@ set T2NETS {VCM OUTP OUTN P1 P1B P2 P2B P1E P1EB P2E P2EB RST RSTB}
 set YT2TOP [expr {$YT2 + 18.25}]
 
 # ================================================================ MIM array
-# Core 8 x 6 in common centroid, each column and its point mirror
-# (c, r) -> (9 - c, 7 - r): a/A = Cs/Cdac of branch A side P, b/B branch B
+# Core 8 x 8 in common centroid, each column and its point mirror
+# (c, r) -> (9 - c, 9 - r): a/A = Cs/Cdac of branch A side P, b/B branch B
 # side P, c/C and d/D the same on side N, p/n = Ci of side P/N. Every group
 # has its centroid at the array's centre, and branch A's units of each kind
 # sit beside branch B's in both halves, so a gradient leaves Cs_A = Cs_B and
 # Cdac_A = Cdac_B. Rows are listed bottom to top.
-set COLS(1) {a b p A B p}
-set COLS(3) {b a p B A p}
-set COLS(2) {c d n C D n}
-set COLS(4) {d c n D C n}
+set COLS(1) {p a b p p A B p}
+set COLS(3) {p b a p p B A p}
+set COLS(2) {n c d n n C D n}
+set COLS(4) {n d c n n D C n}
 foreach c {1 2 3 4} { set COLS([expr {9-$c}]) [lreverse $COLS($c)] }
 array set TOPN {a TAP A TAP b TBP B TBP p SUMP c TAN C TAN d TBN D TBN n SUMN}
 array set BOTN {a BAP A RAP b BBP B RBP p OUTP c BAN C RAN d BBN D RBN n OUTN}
@@ -325,11 +326,11 @@ proc m4x {i k} { global XR; return [expr {$XR($i) + 1.6 + $k*1.6}] }
 
 set UNITS {}
 for {set i 0} {$i <= 9} {incr i} {
-    for {set j 0} {$j <= 7} {incr j} {
+    for {set j 0} {$j <= $NR+1} {incr j} {
         mim [expr {$XL($i)+0.2}] [expr {$YB($j)+0.2}] $CAP 2.4
         set xc [expr {$XL($i) + $PW/2.0}]
         set yc [expr {$YB($j) + $PW/2.0}]
-        if {$i == 0 || $i == 9 || $j == 0 || $j == 7} {
+        if {$i == 0 || $i == 9 || $j == 0 || $j == $NR+1} {
             # dummy: bottom plate joined to the VSS ring (m3), top plate
             # tied to it through via3 outside the capm
             if {$i == 0} {
@@ -400,7 +401,7 @@ for {set i 1} {$i <= 8} {incr i} {
             vw m2 $xt $YB(1) $busy(t2.$n) 0.5
             vstack $xt $busy(t2.$n) 2 4
         } else {
-            vw m2 $xt $busy(b1.$n) [expr {$YB(6)+$PW}] 0.5
+            vw m2 $xt $busy(b1.$n) [expr {$YB($NR)+$PW}] 0.5
             v2 $xt $busy(b1.$n)
         }
         incr k
