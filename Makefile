@@ -5,6 +5,7 @@
 #   make check    the project's tests, then signoff run, whole, on each
 #                 configuration (the README's test command; CI runs it)
 #   make test     the project's own tests alone
+#   make layout   integ1's GDS from layout/integ1.tcl (Magic)
 #   make sim B=bench C=corner   one bench at one corner while designing
 #   make crossings  the crossings, once, outside CI (recorded in doc/)
 #   make dcrec C=corner  after `make sim B=dc C=corner`: a 20 us record of
@@ -16,7 +17,7 @@
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
-CONFIGS := signoff/heitrim.toml
+CONFIGS := signoff/integ1.toml signoff/heitrim.toml
 B ?= dc
 C ?= tt
 
@@ -31,7 +32,12 @@ dcrec:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# integ1's GDS from its Magic script (build/layout/integ1.gds), which both
+# configurations read
+layout:
+	$(MAKE) -C layout
+
+signoff: layout
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
