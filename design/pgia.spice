@@ -43,7 +43,8 @@
 * tt). The kick of the sampling capacitor (2 pF from VCM onto OUT: 200 mV
 * at full scale) is shared with C_F (33 mV) and decays with
 * R_F (C_F + 2 pF) = 90 ns: e^-10 of it is left after integ1's 900 ns
-* of sampling (benches/pgia_kick.sp measures it). A3's loop closes at o3,
+* of sampling (computed from the values above; no bench of the project
+* measures the kick alone yet: the dc bench carries it in the channel). A3's loop closes at o3,
 * before R_F, so R_F carries no current once OUT has settled and sets no
 * gain.
 * res_high_po lengths: R = 58.8 + 56.6 ohm/um * (l + 0.247 um) at

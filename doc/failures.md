@@ -249,3 +249,54 @@ DRC of the script's output (`make -C layout drc`) or in signoff's LVS
   strip and its gate on VSS counted as a second device). signoff drops
   only dummies whose every terminal is on one net; the OTA rows therefore
   carry no shared-strip dummies.
+
+## the front end's repairs (shared design review, L1, L3, L4, L10)
+
+Figures from `signoff sim signoff/heitrim.toml pgia_gain noise headroom
+stability offset trim_op --corner tt --samples 0` and the residual run
+(the residual, hold by hold), on the repaired front end.
+
+- **A1/A2's PMOS cascode fell into triode at 1.62 V** (L1(b): 74 mV of Vds
+  at 85 C, ff; a sample's offset moved 714 uV). Cause: its gate came from
+  a standard pfet diode, VDD less a Vgs that moves with process and
+  temperature. Fix: VBPC from a replica of the folding source's own drop
+  (VBPC = VDD - 0.25 V - |Vgs(MPC)|): A1/A2 cascode 194 mV over Vdsat at tt
+  (headroom); residual 97.2 uV worst of 90 searches, the supply moving a
+  hold by at most 10 uV.
+- **trim_op took a hold from ngspice's transient fallback** (L1(a): 455 uV
+  where the point is -22.8 uV). Continuation by a temperature sweep was
+  tried: Newton failed from each previous step and every step fell back to
+  gmin stepping, three times the time. Fix: the bench fails when the log
+  shows the fallback, and solves each hold at two tolerances
+  (row hold_tolerance: 1.3e-5 uV worst of 90 searches).
+- **Gain 64 drifted 2 %** (L3: 63.34 / 63.98 / 64.64 at -40 / 27 / 85 C).
+  Cause: RM was half head resistance. Fix: the string of one 1 k unit
+  segment in series and parallel; with 8 k the op-amps' loop gain left
+  gain 64 1.1 % low, so the string is 64 k: gain drift 0.022 % at tt
+  (row gain_drift, at most 0.1 %).
+- **OUT's noise folded about 21 uV into band** (L4). Fix: A3 on 10 k and
+  a band limit at OUT (R_F 7.5 k into C_F 10 pF, about 2 MHz): folded
+  estimate 5.37 uV at tt (row fold_noise, at most 7 uV); the noise row
+  2.47 uV at tt.
+- **A1's tail, second-stage load and A3's load near or in triode** (L10).
+  Fix: a wider tail and mirrors, a plain load diode; the headroom bench
+  prints each device's Vds - Vdsat over its inputs: at tt A1/A2 tail
+  106 mV, load 347 mV, A3 load 350 mV, tail 231 mV, the rest 76 mV.
+
+## the modulator's decisions (shared design review, L2, L6, L7)
+
+- **dc bench time** (L6): KLU, device bypass and a 1e-15 C charge
+  tolerance in the bench's own decks (never in .noise), only the needed
+  nodes saved: 1129 s for the longest of the three inputs at tt (dc bench,
+  `signoff sim signoff/heitrim.toml dc --corner tt -j 3`, while other
+  runs shared the machine), against 1292 s alone before.
+- **Overturned decisions and D[1:0] against BS still open** (L7, L2). The
+  dc bench now counts Q's changes after its decision (row q_overturned;
+  measure/bits.py, tested) and compares D[1:0] with BS bit by bit: 1
+  overturn and 2 differing bits (2 bits of D unresolved) of 1152 at tt in
+  the same run, before the loop's rescaling; `make dcrec` compares a 20 us
+  record at a 20 ps step with the bench's own run. In the swing bench at
+  ss_cold (+200 mV, after the rescaling), two decisions against the sign
+  of X2 were read (X2 at -22 and +57 mV). The cause, numerical or a
+  coupling in the channel, is not found yet: both rows stay in the pending
+  list.
