@@ -15,7 +15,7 @@ generator or router beyond the script's few drawing procedures.
 
 ## Floorplan
 
-292.3 x 304.5 um, 0.089 mm^2 (signoff's figure integ1.area_um2 = 89005,
+0.099 mm^2 (signoff's figure integ1.area_um2 = 99090,
 from `signoff run signoff/integ1.toml --only drc,lvs,pex`). From the bottom
 up:
 
@@ -24,7 +24,7 @@ up:
 | bus B2 (met3) | VIP VIN VCM VREFP VREFN, the NMOS gates P1 P2 DAP DAN DBP DBN |
 | bottom switch bank | the 20 bottom-plate switches, a group of five (input, Cs to VCM, Cdac to VCM, to VREFP, to VREFN) per branch and side, under columns 1, 2, 7 and 8; ptap rail below, ntap rail and nwell above |
 | bus B1 (met3) | the eight bottom-plate nets, the PMOS gates P1B P2B DAPB DANB DBPB DBNB |
-| MIM array | 10 x 8 units of 15.65 x 15.65 um (500 fF), the outer ring dummies; channels between columns carry each column's bottom-plate tracks (met2, left of it) and top-plate tracks (met4, right of it) |
+| MIM array | 10 x 10 units of 15.65 x 15.65 um (500 fF), the outer ring dummies; channels between columns carry each column's bottom-plate tracks (met2, left of it) and top-plate tracks (met4, right of it) |
 | top-plate buses (met5) | TAP TBP TAN TBN SUMP SUMN, 1.6 um wide |
 | top switch bank | top plates to VCM (early phases) and to the summing nodes, Ci's and the outputs' reset switches, over columns 0, 1, 8 and 9 |
 | bus T2 (met4) | VCM OUTP OUTN P1 P1B P2 P2B P1E P1EB P2E P2EB RST RSTB |
@@ -36,29 +36,33 @@ on metal in the top cell (buses' left ends, the spines, the IB lane).
 
 ## Matching
 
-**MIM array.** One array holds all 48 units of Cs, Cdac and Ci, both
-branches (A, B) and both sides (P, N), in common centroid: each column has
-a point mirror (column c, row r to 9 - c, 7 - r) with the same units, so
-every group's centroid is the array's centre (4.5, 3.5), and a linear
-gradient gives branch A and branch B the same Cs and the same Cdac (the
-model's branch mismatch is their difference). Each group of four sits in
-four different columns and four different rows; branch A's units of each
-kind stand beside branch B's. Map (row 7 at the top; `.` dummy, tied to
-VSS on both plates; a/A = Cs/Cdac of branch A side P, b/B branch B side P,
-c/C and d/D the same on side N, p/n = Ci of side P/N):
+**MIM array.** One array holds all 64 units of Cs, Cdac and Ci (Ci of 16
+units a side since the loop's rescaling, a1 = 0.25: Design failures, the
+crossings), both branches (A, B) and both sides (P, N), in common
+centroid: each column has a point mirror (column c, row r to 9 - c, 9 - r)
+with the same units, so every group's centroid is the array's centre
+(4.5, 4.5), and a linear gradient gives branch A and branch B the same Cs
+and the same Cdac (the model's branch mismatch is their difference). Each
+group of four sits in four different columns and four different rows;
+branch A's units of each kind stand beside branch B's. Map (row 9 at the
+top; `.` dummy, tied to VSS on both plates; a/A = Cs/Cdac of branch A side
+P, b/B branch B side P, c/C and d/D the same on side N, p/n = Ci of side
+P/N; columns 1 to 4 as written in layout/integ1.tcl, 5 to 8 their mirrors):
 
-    row 7  .  .  .  .  .  .  .  .  .  .
-    row 6  .  p  n  p  n  d  b  c  a  .
-    row 5  .  B  D  A  C  c  a  d  b  .
-    row 4  .  A  C  B  D  n  p  n  p  .
-    row 3  .  p  n  p  n  D  B  C  A  .
-    row 2  .  b  d  a  c  C  A  D  B  .
-    row 1  .  a  c  b  d  n  p  n  p  .
+    row 9  .  .  .  .  .  .  .  .  .  .
+    row 8  .  p  n  p  n  n  p  n  p  .
+    row 7  .  B  D  A  C  d  b  c  a  .
+    row 6  .  A  C  B  D  c  a  d  b  .
+    row 5  .  p  n  p  n  n  p  n  p  .
+    row 4  .  p  n  p  n  n  p  n  p  .
+    row 3  .  b  d  a  c  D  B  C  A  .
+    row 2  .  a  c  b  d  C  A  D  B  .
+    row 1  .  p  n  p  n  n  p  n  p  .
     row 0  .  .  .  .  .  .  .  .  .  .
     col    0  1  2  3  4  5  6  7  8  9
 
 Columns 1, 3, 6, 8 are side P, 2, 4, 5, 7 side N, so both sides interleave
-too. The 32 dummies (the outer ring) keep every active unit's neighbours
+too. The 36 dummies (the outer ring) keep every active unit's neighbours
 alike; their met3 plates join a VSS ring 1.6 um outside the array.
 
 **OTA.** The input pair is 8 fingers of 6/0.5 on one diffusion, A A B B B
@@ -89,20 +93,21 @@ area=489.85 in the layout" (`signoff extract` on a patched copy).
 
 ## Settling on the extracted netlist
 
-integ1 extracted (capacitance only), clkgen and integ2 as schematics,
-benches/settle.sp, no mismatch:
+integ1 extracted (capacitance only), clkgen, integ2, the bias block and
+the level shifter as schematics, benches/settle.sp (fed from the bias
+block), no mismatch, after the rescaling (Ci = 8 pF) and the redraw:
+`signoff run signoff/integ1.toml --only spec`:
 
-| Corner | extracted | schematic (no wire loads) | command |
-|---|---|---|---|
-| tt | 116.67 ns | 101.92 ns | `signoff sim signoff/heitrim.toml settle --corner tt,ss_cold,ff_hot -j 2 --samples 0` (extracted), the same with `--schematic` |
-| ss_cold | 140.07 ns | 126.6 ns | the same |
-| ff_hot | 116.71 ns | 99.12 ns | the same |
+| Corner | extracted | schematic (no wire loads) |
+|---|---|---|
+| tt | 109.35 ns | not run after the rescaling |
+| ss_cold | 143.73 ns | 129.72 ns (`make crossings`, its ss_cold) |
+| ff_hot | 98.98 ns | not run after the rescaling |
 
-Limit 200 ns at every corner: met on the extracted netlist. The same
-figures come from `signoff sim signoff/integ1.toml settle --corner
-tt,ss_cold,ff_hot -j 2 --samples 0`. The schematic column runs
-design/integ1.spice as it now stands, without the estimated wire loads that
-it lost when it was drawn.
+Limit 200 ns at every corner: met on the extracted netlist. Before the
+rescaling (Ci = 4 pF, the first drawing, ideal 10 uA bias) the extracted
+figures were 116.67, 140.07 and 116.71 ns (`signoff sim
+signoff/heitrim.toml settle --corner tt,ss_cold,ff_hot -j 2 --samples 0`).
 
 ## What the extraction shows
 
