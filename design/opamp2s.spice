@@ -67,7 +67,8 @@ XRNC snc VSS VSS sky130_fd_pr__res_high_po w=1.41 l=194
 * gates are referred to): a pole near 0.5 MHz. The bias devices' noise
 * (MB1..MB4, the diodes) is common mode and cancels at low frequency, but
 * not above the mirror's pole: in A3 it made most of OUT's noise above
-* 10 MHz (noise, tt: 208 uV of 343 uV from MB1 alone), which the
+* 10 MHz (the noise bench's gain-1 run at tt with ngspice's per-device
+* summary: 208 uV of 343 uV from MB1 alone), which the
 * modulator's sampling folds into band (review L4). The gates draw no
 * current, so the filters set no bias; they also lifted the A1/A2 loops'
 * gain margins by about 2 dB (stability).
@@ -99,8 +100,9 @@ XM4 f2 vbpf s4 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 mult=3 m=3 ad=9.28 as=9.
 * gm/gds (about 40, against 21 at l = 0.5): the first stage's output
 * resistance is this times the folding node's, and the op-amp drives the
 * string and A3's inputs, so the loop gain at gain 64 sets the gain's
-* error and its drift (review L3: at l = 0.5 gain 64 read 0.25 % low at
-* ss, 85 C and drifted 0.25 % over -40..85 C; now 0.03 %, pgia_gain).
+* error and its drift (review L3: at l = 0.5, with a 32 k string, gain 64
+* drifted up to 0.09 % over -40..85 C; at l = 1.5 with the 64 k string
+* 0.03 %, pgia_gain at ss_cold).
 * W/L = 20 keeps Vdsat near 0.15 V; the gate area (45 um2) on the folding
 * node stays small enough for the loops' margins (stability).
 XM6 d1 vbcf f1 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58

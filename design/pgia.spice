@@ -20,8 +20,9 @@
 * String total 64 unit equivalents, about 64 k (70 units). A1/A2 drive it
 * with a resistive load, so the string sets their loop gain at gain 64 and
 * with it the gain's error and drift: with 8 k (the first cut's) gain 64
-* read 1.1 % low and drifted 0.25 % over -40..85 C with these op-amps;
-* with 64 k, 0.11 % low and 0.03 % (pgia_gain, ss_cold). In common mode
+* read 1.1 % low and drifted 0.25 % over -40..85 C (op-amps with l = 0.5
+* cascodes);
+* with 64 k, 0.13 % low and 0.03 % (pgia_gain, ss_cold). In common mode
 * A1/A2 are followers whose inverting input sees a quarter of the string
 * (16 k) times the input pair's capacitance (design review R3); the 4 pF
 * leads from each output to its inverting input (below) hold the feedback
@@ -42,8 +43,9 @@
 * (49 nV/rtHz) to 30 MHz: 343 uV rms, about 21 uV folded in band (noise,
 * tt). The kick of the sampling capacitor (2 pF from VCM onto OUT: 200 mV
 * at full scale) is shared with C_F (33 mV) and decays with
-* R_F (C_F + 2 pF) = 90 ns: e^-10 of it is left after integ1's 900 ns
-* of sampling (benches/pgia_kick.sp measures it). A3's loop closes at o3,
+* R_F (C_F + 2 pF) = 90 ns (more at ss, -40 C): after integ1's 900 ns
+* of sampling 1.9 uV of it is left at tt and 12.8 uV at ss_cold, 0.006 %
+* of 200 mV (pgia_kick, --samples 0). A3's loop closes at o3,
 * before R_F, so R_F carries no current once OUT has settled and sets no
 * gain.
 * res_high_po lengths: R = 58.8 + 56.6 ohm/um * (l + 0.247 um) at
