@@ -245,6 +245,13 @@ with one device changed, not kept):
   holds 0.01 % of 200 mV, 5x under integ1's 0.05 %; R_F was not lowered,
   which would cost folded noise at ff_hot.
 
+- **The residual's second recorded attempt met the row**: 97.2 uV worst
+  of 90 searches (ss_cold sample 16), 96.7 uV at tt, 88.3 uV at ff_hot;
+  the 80 uV stretch is missed in 5 of 90 (`signoff sim
+  signoff/heitrim.toml trim_op --corner tt,ss_cold,ff_hot -j 2`, 30
+  samples each). What is left is the trimmed offset's drift with
+  temperature; the breakdown is in "Residual offset after trim".
+
 ## benches (the front end's repairs)
 
 - **trim_op could not reach its holds by continuation** (review L1(a)).
