@@ -20,6 +20,7 @@
 *   vos_in64_uv                   the gain-64 one referred to the input
 * Each point is echoed on a note line.
 .include ../design/pgia.spice
+* LSP, LSN start at 0.7 V; the loop below sets them to the level shifter's output
 .param vcm_ls = 0.7
 VDD vdd 0 {vdd}
 VSS vss 0 0
