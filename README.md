@@ -95,12 +95,25 @@ bits counted from BS and from D[1:0]):
 
     make dc
 
-The tests (the project's own tests, then `signoff run` on each
-configuration in signoff/):
+integ1's layout, drawn by its Magic script (GDS under build/, never
+committed):
+
+    make layout
+
+The tests (the project's own tests, then integ1's layout, then `signoff
+run` on each configuration in signoff/: integ1.toml, kind analog, with
+DRC, LVS and settling on the extracted netlist; heitrim.toml, kind models,
+the whole channel with integ1 extracted):
 
     make check
 
 `.ci/run` installs what the project uses and runs `make check`.
+
+Outside CI: `make crossings` (each block's shortest bench at the crossings
+of the specification's ranges, recorded in Heitrim: the crossings) and
+`make dcrec C=corner` (after `make sim B=dc C=corner`, a 20 us record of
+the whole channel at a 20 ps step compared bit for bit with the dc bench's
+run).
 
 ## Tools
 
@@ -109,15 +122,19 @@ configuration in signoff/):
   mismatch samples, and holds each figure to the specification. Its last
   line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
   means that all that failed stands in `signoff/pending`.
-- ngspice (with the kit under `$PDK_ROOT`), Python 3 with pytest, make.
+- ngspice (with the kit under `$PDK_ROOT`), Magic (integ1's layout), Python
+  3 with pytest, make.
 
 ## Layout of the repository
 
 ```
 design/    one block a file (SPICE subcircuits)
+layout/    integ1's Magic script, its Makefile, the layout picture's script
 benches/   plain ngspice decks and the command benches (dc, trim_op, stability)
-measure/   the dc bench's bit count and DC error (product code, tested)
-tests/     unit tests; tests/cases holds the project's own test inputs
-signoff/   heitrim.toml, the locked limits' copy, pending
-doc/       blocks, the review table, design failures, the second review's cases
+measure/   the dc bench's bit count, DC error and decision counts (product code, tested)
+tests/     unit tests; tests/cases the project's own test inputs; tests/faults the planted faults
+signoff/   heitrim.toml, integ1.toml, the locked limits' copy, pending
+crossings/ the crossings' configuration (outside CI)
+doc/       blocks, the review table, design failures, the residual hold by hold,
+           the crossings, integ1's layout, the second review's cases
 ```
