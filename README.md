@@ -10,10 +10,14 @@ of at most 200 uV after one trim at 27 C, held from -40 to 85 C and over
 
 The whole channel is built on transistors of the kit (every block a SPICE
 subcircuit under `design/`, sizes explained beside each device) and
-converts at the typical corner. The trim step is a ratio of like
-res_high_po segments (a current made from the reference through R_REF,
-dropped across R_T of the same unit segment), and both integrators are
-double-sampled.
+converts at every corner of the specification. The trim step is a ratio of
+like res_high_po segments (a current made from the reference through
+R_REF, dropped across R_T of the same unit segment), and both integrators
+are double-sampled, with the loop scaled for the OTAs' range at 1.62 V
+(a1 = b1 = 0.25, a2 = 0.25, b2 = 0.125). The core, integ1, is drawn in
+Magic by a short script (layout/integ1.tcl): DRC and LVS clean, its MIM
+arrays of both branches in one common-centroid array with dummies, and the
+channel's benches simulate its extracted netlist.
 
 ## Block diagram
 
@@ -39,53 +43,57 @@ Blocks and their ports: "Heitrim: blocks and their ports" (doc/). Leaf cells: `b
 
 ## Results
 
-Figures from the clean-clone CI run (`bash .ci/run` on commit 5c2d068,
-which ran `signoff run signoff/heitrim.toml` whole, kind models: 2822 s,
-verdict SIGNOFF OPEN), on the schematic (no block is drawn yet); the table
-is signoff's own (build/signoff/heitrim/spec/table.md), trimmed to its
-columns. "Schematic" means the blocks' SPICE netlists with junction areas
-and estimated wire loads; no figure here comes from the model or an
-extracted layout. Later commits change only comments, the configuration's
-row descriptions and documents.
+Figures from the clean-clone CI run of commit d9cebc7 (`HOME=$(mktemp -d)
+CI=true bash .ci/run`, exit 0 after 3982 s), which ran pytest (20 passed),
+`signoff run signoff/integ1.toml` (kind analog: SIGNOFF PASS, with DRC,
+LVS, extraction, the settle row and the layout fault) and `signoff run
+signoff/heitrim.toml` (kind models: SIGNOFF OPEN, every failure on the
+pending list). integ1 is drawn: every bench of that run simulated its
+extracted netlist (capacitance only); the other blocks are schematics with
+junction areas and estimated wire loads. No figure here comes from the
+model, which is not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| dc_typ: DC error at gain 1, -150/0/+150 mV, 384 bits after 64 | at most 1.5 % | 0.52 % (one count) | tt | met on the schematic (1) |
-| dc_all: the same, every corner | at most 3 % | 0.52 % | tt, ss_cold, ff_hot | met on the schematic (1) |
-| offset: at gain 64 before trim, mean +- 3 sigma of 30 samples | +-5 mV | -2.28 / +2.19 mV | tt | met on the schematic |
-| residual: after one trim at 27 C, held at -40..85 C, 1.62..1.98 V | at most 200 uV | 455 uV | ss_cold sample 20 | missed (187 uV worst at tt; pending) |
-| noise: 1 Hz to 2 kHz at gain 64, input-referred | at most 4 uV | 2.82 uV | ff_hot | met on the schematic |
-| settle: integ1 to 0.05 % of its step | at most 200 ns | 129.6 ns | ss_cold | met on the schematic |
-| power: gain 64, modulator running | at most 2.5 mW | 1.49 mW | tt | met on the schematic |
-| phase_margin: every loop | at least 45 deg | 54.3 deg | ff_hot | met on the schematic |
-| gain_margin: every loop | at least 10 dB | 12.1 dB | ss_cold | met on the schematic |
-| startup: 10 us and 1 ms ramps, reference late | at most 50 us | 10.8 us | ss_cold | met on the schematic |
+| dc_typ: DC error at gain 1, -150/0/+150 mV, 384 bits after 64 | at most 1.5 % | 0.52 % (one count) | tt | met (1) |
+| dc_all: the same, every corner | at most 3 % | 0.52 % | tt, ss_cold (ff_hot 0.0 %) | met (1) |
+| offset: gain 64 before trim, 3 sigma of 30 samples | +-5 mV | -1.79 / +1.76 mV | tt | met |
+| residual: one trim at 27 C, held at -40..85 C, 1.62..1.98 V, 30 samples | at most 200 uV | 93.7 uV | ff_hot sample 23 | met; stretch 80 uV missed by 5 of 90 sample-corners |
+| noise: 1 Hz to 2 kHz at gain 64, input-referred | at most 4 uV | 2.71 uV | ff_hot | met |
+| settle: integ1 to 0.05 % of its step | at most 200 ns | 143.7 ns extracted (tt 109.4, ff_hot 99.0) | ss_cold | met on the extracted layout (2) |
+| power: gain 64, modulator running | at most 2.5 mW | 1.57 mW | tt | met |
+| phase_margin: every loop, CMFB loops included | at least 45 deg | 53.5 deg | ff_hot | met |
+| gain_margin: every loop | at least 10 dB | 12.1 dB | ss_cold | met |
+| startup: 10 us and 1 ms ramps, reference late | at most 50 us | 10.9 us | ss_cold | met |
 | sndr, agree (model) | 70 dB, 1 % | | | not built (pending) |
 | logic_bench, logic_reset, setup_slack, hold_slack, route | | | | not built (pending) |
-| own: sys_offset (R1) | +-100 uV | 0.40 uV | tt | met on the schematic |
-| own: headroom_source, headroom_floor (R2) | at least 0 | 50.7 mV, 48.3 mV | ss_cold, ff_hot | met on the schematic |
-| own: trim_step_flat (R7) | at most 1 % | 0.86 % | ss_cold | met on the schematic |
-| own: trim_dnl (R8) | at most 0.5 LSB | 0.455 LSB | tt sample 7 | met on the schematic |
-| own: bits_agree (R4), D[1:0] against BS in the dc bench | 0 bits | 554 bits (287 at tt) | ff_hot | missed (pending) |
-| own: d_pairing, nonoverlap, comparator_time (clkgen_tim) | 1, 5 ns, 10 ns | 1, 9.5 ns, 0.81 ns | ff_hot, ss_cold | met on the schematic |
+| own: sys_offset (R1) | +-100 uV | 0.40 uV | tt | met |
+| own: headroom_source, headroom_floor (R2) | at least 0 | 50.7 mV, 47.5 mV | ss_cold, ff_hot | met |
+| own: headroom of A1/A2 tail, cascode, load; A3 load, tail; rest (L10) | at least 0 | 54.7, 109.8, 265.2, 308.7, 221.0, 71.0 mV | worst corner each | met |
+| own: gain_drift (L3) | at most 0.1 % | 0.032 % | ss_cold | met |
+| own: fold_noise (L4), an estimate from .noise | at most 7 uV | 6.34 uV | ff_hot | met |
+| own: kick_settle, hold_tolerance (trim_op at two tolerances, L1) | | 0.0064 %, 1.6e-5 uV | | met |
+| own: trim_step_flat (R7), trim_dnl (R8) | 1 %, 0.5 LSB | 0.86 %, 0.48 LSB | ss_cold; tt sample 16 | met |
+| own: bias_margin (L9), cmfb_decay (L5) | 50 mV, 0.7 | 71.7 mV, 0.52 | ss_cold, ff_hot | met |
+| own: bits_agree (R4, L2), D[1:0] against BS in the dc bench | 0 bits | 309 bits (1 at tt, 0 at ss_cold) | ff_hot | missed (pending) |
+| own: q_overturned (L7) | 0 | 4 (2 at tt, 0 at ss_cold) | ff_hot | missed (pending) |
+| own: d_pairing, nonoverlap, comparator_time (clkgen_tim) | 1, 5 ns, 10 ns | 1, 9.5 ns, 0.81 ns | | met |
+| fault cmfb_cr_quarter (circuit); fault integ1_centroid_typo (layout) | caught | caught (cmfb_decay; LVS) | | met |
 
-(1) Counted from the bit stream BS, the channel's 1-bit stream: the
-densities were 0.3125, 0.5026 and 0.6849 at tt and ff_hot, and 0.3125,
-0.5000 and 0.6849 at ss_cold (-150, 0, +150 mV; the dc bench's logs in
-that run), one count of 384 off at most. D[1:0], counted apart, is held
-to BS by the own row bits_agree, open.
+(1) Counted from the bit stream BS. D[1:0], counted apart, is held to BS by
+the own row bits_agree, open.
 
-The dc bench's time (design review R11): one typical run, its three inputs
-as three ngspice processes of one thread, took 1292 s (about 22 minutes)
-alone on the machine (`signoff sim signoff/heitrim.toml dc --corner tt`,
-Gear integration, with an earlier clkgen), and 2649 to 2818 s in the CI
-run, where the three corners' nine processes and the other benches shared
-8 cores. The whole CI run took 2822 s (it prints its own time), over the
-30 minutes that CI aims at; the dc bench is nearly all of it.
+(2) The schematic's settle, before integ1 was drawn: 129.6 ns at ss_cold
+(clean-clone CI run of commit 5c2d068, with the loop of that time).
 
-Noise of the clocked circuit: ngspice's .noise of the continuous-time
-front end only; the modulator's kT/C noise is not in any figure yet (the
-model will add it, as an estimate).
+CI time: 3982 s in that run (the landing's own CI run took 3898 s), over
+the specification's 30 minutes and the 40 minutes that the review (L6)
+aimed at. The dc bench is nearly all of it: 3335 to 3562 s per corner,
+three corners' nine ngspice processes sharing 8 cores, on the extracted
+integ1, with KLU.
+
+Noise of the clocked circuit: ngspice's .noise of the continuous-time front
+end only; kT/C noise of the modulator is in no figure here yet.
 
 ## Commands
 
