@@ -16,9 +16,13 @@
 *   by RA on a strobe about 10 ns after P2's rise; b_k (decided at the rise
 *   that ends period k) by RB on the strobe after P1's rise, and at the same
 *   strobe RA2 takes a_k from RA. D0 = RA2 and
-*   D1 = RB are moved to the outputs on the next rising edge of CLK, so D
-*   presents a_k and b_k of one period together, D0 first (second review,
-*   case 2; design review R4: no register samples Q on a deciding edge).
+*   D1 = RB are moved to the outputs at the next rising edge of CLK, a gap
+*   late: the output registers' masters take them while P2 is high and
+*   their slaves pass them when P1 rises, so D presents a_k and b_k of one
+*   period together, D0 first (second review, case 2; design review R4: no
+*   register samples Q on a deciding edge). Clocked on CLK itself, as
+*   rising-edge flip-flops, the outputs also took their input at CLK's
+*   falling edge at ff_hot (shared design review, L2; Design failures).
 * Gain: G1 G0 = 00 -> S1, 01 -> S8, 1x -> S64 (one-hot), with complements.
 *
 * Junction areas: ad = as = 0.29 um * w, pd = ps = 2 (w + 0.29) um, the
@@ -90,6 +94,21 @@ XSI S Q VDD VSS ck_inv
 XSF Q S CB CI VDD VSS ck_tinv wn=0.42 wp=0.42
 .ends ck_dff
 
+.subckt ck_msl D Q M MB S SB VDD VSS
+* master-slave register on two non-overlapping phases: the master takes D
+* while M is high (MB low), the slave takes the master while S is high (SB
+* low). M and S are never high together, so no edge of either can pass D
+* through both stages; each stage holds through a weak clocked inverter, as
+* in ck_dff. The output registers use it with M = P2 and S = P1, whose gap
+* is the non-overlap delay line's (9.5 ns at ff_hot, clkgen_tim)
+XM1 D A M MB VDD VSS ck_tinv
+XMI A AB VDD VSS ck_inv
+XMF AB A MB M VDD VSS ck_tinv wn=0.42 wp=0.42
+XS1 AB SQ S SB VDD VSS ck_tinv
+XSI SQ Q VDD VSS ck_inv
+XSF Q SQ SB S VDD VSS ck_tinv wn=0.42 wp=0.42
+.ends ck_msl
+
 .subckt ck_dly A Y VDD VSS
 * non-overlap delay line: 6 long inverters of l = 2 um give the gap in
 * which LATCH is high: 9.5 ns at ff_hot, 11 ns at tt, 16.4 ns at ss_cold
@@ -128,10 +147,16 @@ XB2 CKB CK VDD VSS ck_inv wn=1.3 wp=2.6
 * copy, delayed by the line
 XN1 CKB DL2 E1R VDD VSS ck_nor2
 XN2 CK DL1 E2R VDD VSS ck_nor2
-* early phases: two inverters after the NOR
-XE1A E1R E1N VDD VSS ck_inv
+* early phases: two inverters after the NOR; the first of l = 1 um, so
+* that LATCH, which falls on E1R/E2R themselves, is off before any phase
+* switch moves the comparator's inputs: LATCH under 10 % of VDD 281 ps
+* before P1E reaches 10 % at ff_hot (83 ps with LATCH on E1/E2 and this
+* inverter at l = 0.15; clkgen_tim's deck, timed apart). A comparator still
+* evaluating as integ2's phase switches moved X2 overturned its decision
+* (shared design review, L7; Design failures)
+XE1A E1R E1N VDD VSS ck_inv l=1
 XE1B E1N E1 VDD VSS ck_inv wn=1.3 wp=2.6
-XE2A E2R E2N VDD VSS ck_inv
+XE2A E2R E2N VDD VSS ck_inv l=1
 XE2B E2N E2 VDD VSS ck_inv wn=1.3 wp=2.6
 * late phases: two more inverters after the early one, the first of l = 0.6 um,
 * so each phase falls about 1 ns after its early phase
@@ -149,8 +174,10 @@ XP2 L2 P2 P2B VDD VSS ck_drv
 XP1E E1 P1E P1EB VDD VSS ck_drv
 XP2E E2 P2E P2EB VDD VSS ck_drv
 
-* comparator clock: high only while no phase is on
-XLT L1 L2 E1 E2 LATCH VDD VSS ck_nor4
+* comparator clock: high only while no phase is on. It rises once both
+* late phases are off (the early ones fall first) and falls as soon as the
+* next early phase starts, on the NOR's own output E1R/E2R
+XLT L1 L2 E1R E2R LATCH VDD VSS ck_nor4
 
 * DAC drivers: Q is held by the comparator's SR latch through each phase
 XQI Q QN VDD VSS ck_inv
@@ -188,8 +215,8 @@ XSB4 SN2 ST2 VDD VSS ck_inv wn=1.3 wp=2.6
 XRA Q ST2 RA VDD VSS ck_dff
 XRB2 Q ST1 RBQ VDD VSS ck_dff
 XRA2 RA ST1 RA2 VDD VSS ck_dff
-XO0 RA2 CK D0I VDD VSS ck_dff
-XO1 RBQ CK D1I VDD VSS ck_dff
+XO0 RA2 D0I P2 P2B P1 P1B VDD VSS ck_msl
+XO1 RBQ D1I P2 P2B P1 P1B VDD VSS ck_msl
 XO0B D0I D0N VDD VSS ck_inv
 XO0C D0N D0 VDD VSS ck_inv wn=1.3 wp=2.6
 XO1B D1I D1N VDD VSS ck_inv

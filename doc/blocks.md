@@ -87,7 +87,9 @@ holds Q through LATCH low. Q = 1 when INP > INN. RSTB low forces Q = 0.
 - BS = Q. D[1:0]: the bit of the first half of period k (a_k, decided at
   CLK's falling edge) and of its second half (b_k, decided at the rising edge
   that ends period k) are caught by strobes after their decisions; D0 = a_k
-  and D1 = b_k are presented together from the following rising edge.
+  and D1 = b_k are presented together from the following rising edge, a
+  non-overlap gap after it (about 10 ns at tt): the output registers take
+  them while P2 is high and pass them when P1 rises.
 - G[1:0]: 00 gain 1, 01 gain 8, 10 and 11 gain 64, decoded one-hot to S1,
   S8, S64.
 

@@ -268,6 +268,32 @@ DRC of the script's output (`make -C layout drc`) or in signoff's LVS
   coupling in the channel, is not found yet: both rows stay in the pending
   list.
 
+- **D[1:0] took their input at CLK's falling edge** (L2). A 40 us
+  record of the whole channel at ff_hot, 0 mV, with the dc bench's own
+  options and step (its deck, cut to 40 us, with the bit registers'
+  nodes saved) showed D0 and D1 moving at CLK's falling edges as well as
+  at its rising ones, always from 0 to 1: the output registers, rising-
+  edge flip-flops of clocked inverters on CLK, passed a high input
+  through both stages while their local clocks crossed (the master's
+  NMOS and the slave's NMOS both on for an inverter's delay), which at
+  ff_hot is longer than the path through the two stages. The strobed
+  registers RA, RB and RA2 were clean. Fix: the output registers are
+  master-slave pairs on the two non-overlapping phases (master while P2
+  is high, slave from P1's rise), whose gap is the delay line's 9.5 ns at
+  ff_hot; D now moves once a period, a gap after CLK's rise, and the
+  same record read D0 and D1 equal to BS in every period (13 periods).
+- **LATCH fell as the phases started** (L7). The comparator clock fell on
+  the early phases E1/E2, through the NOR4 and its load, while the same
+  early phases drove the phase drivers: LATCH reached 10 % of VDD only
+  83 ps before P1E did at ff_hot (clkgen_tim's deck, timed apart), so the
+  StrongARM could still be evaluating while integ2's switches moved X2,
+  and a decision could be overturned at the end of the LATCH window,
+  where the review saw it. Fix: LATCH falls on the NOR outputs E1R/E2R,
+  before the early phases' first inverter, which is now l = 1 um:
+  281 ps of margin at ff_hot, the gap 9.73 ns and the comparator 0.47 ns
+  (clkgen_tim at ff_hot after the change). Whether this was the whole
+  cause is judged by the dc bench's q_overturned at every corner.
+
 ## the front end's repairs (the shared design review, L1, L3, L4, L5, L9, L10)
 
 Met while mending opamp2s and pgia (signoff sim with --samples 0 unless a
