@@ -7,13 +7,18 @@
 #   make test     the project's own tests alone
 #   make layout   integ1's GDS from layout/integ1.tcl (Magic)
 #   make sim B=bench C=corner   one bench at one corner while designing
+#   make logic    the trim logic's bench around the channel's model and
+#                 its reset test (Icarus; signoff's bench logic)
+#   make flow     the trim logic through the kit's stock ORFS flow, slow and
+#                 fast corners (about 3 minutes; signoff's bench flow)
 #   make crossings  the crossings, once, outside CI (recorded in doc/)
 #   make dcrec C=corner  after `make sim B=dc C=corner`: a 20 us record of
 #                 the whole channel at a 20 ps step, bit for bit against
 #                 the dc bench's own run (about 75 minutes; not in CI)
 #
-# Nothing here is compiled: the circuits are SPICE subcircuits simulated by
-# ngspice through signoff. Results land under build/ (never committed).
+# The circuits are SPICE subcircuits simulated by ngspice through signoff;
+# the trim logic is SystemVerilog, simulated by Icarus and built by ORFS.
+# Results land under build/ (never committed).
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
@@ -21,7 +26,7 @@ CONFIGS := signoff/integ1.toml signoff/heitrim.toml
 B ?= dc
 C ?= tt
 
-.PHONY: dc dcrec check test signoff sim crossings layout clean
+.PHONY: dc dcrec check test signoff sim crossings layout clean logic flow
 
 dc:
 	$(SIGNOFF) sim signoff/heitrim.toml dc --corner tt
@@ -45,6 +50,14 @@ check: test signoff
 
 sim:
 	$(SIGNOFF) sim signoff/heitrim.toml $(B) --corner $(C)
+
+# the trim logic (rtl/trim_ctrl.sv): bench and reset test, then the flow,
+# each through signoff (their rows sit at tt; neither depends on the corner)
+logic:
+	$(SIGNOFF) sim signoff/heitrim.toml logic --corner tt
+
+flow:
+	$(SIGNOFF) sim signoff/heitrim.toml flow --corner tt
 
 clean:
 	rm -rf build

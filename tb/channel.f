@@ -1,0 +1,1 @@
+tb/standin_model.sv
