@@ -4,7 +4,11 @@
 // DONE, CODE) is read a little after each edge of CLK, in reset and after
 // the release, and each X or Z bit read counts. Three runs: TMODE low
 // throughout; TMODE high throughout (the search starts from the release);
-// and RST_N pulsed low again in the middle of a search.
+// and RST_N pulsed low again in the middle of a search. The first read is
+// 20 ns after time 0 (and after the third run's reset), before any edge of
+// CLK: time enough for a gate netlist's unit delays, since tb/logic.sh runs
+// this bench on the RTL and on the netlist that Yosys maps to the kit's
+// cells.
 // Prints `reset_x = N` (output bits read X or Z), and the number of reads.
 `timescale 1ns / 1ps
 module tb_reset;
@@ -68,7 +72,7 @@ module tb_reset;
   endtask
 
   initial begin
-    #1 read_outputs("time 0, in reset");
+    #20 read_outputs("20 ns from time 0, in reset");
     // run 1: TMODE low
     watch(8, "run 1, in reset");
     @(negedge clk) rst_n = 1'b1;
@@ -81,7 +85,7 @@ module tb_reset;
     watch(300, "run 2, after release, search running");
     // run 3: a reset in the middle of the search, then released
     #(TCLK / 3.0) rst_n = 1'b0;
-    #1 read_outputs("run 3, at reset");
+    #20 read_outputs("run 3, 20 ns into the reset");
     watch(8, "run 3, in reset");
     @(negedge clk) rst_n = 1'b1;
     watch(5000, "run 3, after release, search to its end");

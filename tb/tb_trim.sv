@@ -56,6 +56,8 @@ module tb_trim;
                  .rstn_o(rstn_o), .done(done), .code(code));
 
   integer failures = 0;
+  integer exact = 0;           // cases whose code is the optimum itself
+  real    worst_in = 0.0;      // worst |residual| at the search's code, offsets within +-6.35 mV
 
   // ---- forced gain and SHORT through tester mode ------------------------
   integer forced_bad = 0;
@@ -134,6 +136,8 @@ module tb_trim;
       r_s = r_meas[c_s];
       ok = !timed_out && (bad == 0) && (c_s - best <= 1) && (best - c_s <= 1);
       if (!ok) failures = failures + 1;
+      if (c_s == best) exact = exact + 1;
+      if (fabs(vos) <= 6.35e-3 + 1e-9 && fabs(r_s) > worst_in) worst_in = fabs(r_s);
       $display("case %2d  vos_in %+8.4f mV  code %3d  optimum %3d  residual at code %+8.1f uV  at optimum %+8.1f uV  search %4d periods (%.2f ms)  forced/done checks %0d  %0s",
                n, vos * 1e3, c_s, best, r_s * 1e6, r_meas[best] * 1e6, periods,
                periods * TCLK * 1e-6, bad,
@@ -181,7 +185,8 @@ module tb_trim;
     pass_check(8'd90,  2'b11, 1'b0, 1'b1);
     pass_check(8'd128, 2'b10, 1'b1, 1'b1);
     for (i = 0; i < NCASE; i = i + 1) one_case(i, vos_mv[i] * 1e-3);
-    $display("cases: %0d", NCASE);
+    $display("cases: %0d, %0d of them at the optimum itself; worst |residual| at the search's code within +-6.35 mV: %.1f uV",
+             NCASE, exact, worst_in * 1e6);
     $display("failures = %0d", failures);
     $finish;
   end

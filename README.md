@@ -109,6 +109,10 @@ the whole channel with integ1 extracted):
 
 `.ci/run` installs what the project uses and runs `make check`.
 
+The trim logic (Heitrim: the trim logic, doc/): `make logic` runs its
+bench around the channel and its reset test, `make flow` the kit's stock
+ORFS flow on it at slow and fast (about 3 minutes).
+
 Outside CI: `make crossings` (each block's shortest bench at the crossings
 of the specification's ranges, recorded in Heitrim: the crossings) and
 `make dcrec C=corner` (after `make sim B=dc C=corner`, a 20 us record of
@@ -131,10 +135,13 @@ run).
 design/    one block a file (SPICE subcircuits)
 layout/    integ1's Magic script, its Makefile, the layout picture's script
 benches/   plain ngspice decks and the command benches (dc, trim_op, stability)
+rtl/       the trim controller (SystemVerilog)
+tb/        its bench, reset test and the bench's stand-in channel
+flow/      its ORFS configuration, constraints and script
 measure/   the dc bench's bit count, DC error and decision counts (product code, tested)
 tests/     unit tests; tests/cases the project's own test inputs; tests/faults the planted faults
 signoff/   heitrim.toml, integ1.toml, the locked limits' copy, pending
 crossings/ the crossings' configuration (outside CI)
 doc/       blocks, the review table, design failures, the residual hold by hold,
-           the crossings, integ1's layout, the second review's cases
+           the crossings, integ1's layout, the second review's cases, the trim logic
 ```
