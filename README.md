@@ -61,7 +61,7 @@ row descriptions and documents.
 | gain_margin: every loop | at least 10 dB | 12.1 dB | ss_cold | met on the schematic |
 | startup: 10 us and 1 ms ramps, reference late | at most 50 us | 10.8 us | ss_cold | met on the schematic |
 | sndr, agree (model) | 70 dB, 1 % | | | not built (pending) |
-| logic_bench, logic_reset, setup_slack, hold_slack, route | | | | not built (pending) |
+| logic_bench, logic_reset, setup_slack, hold_slack, route | | | | built, not yet in a CI run (Heitrim: the trim logic) |
 | own: sys_offset (R1) | +-100 uV | 0.40 uV | tt | met on the schematic |
 | own: headroom_source, headroom_floor (R2) | at least 0 | 50.7 mV, 48.3 mV | ss_cold, ff_hot | met on the schematic |
 | own: trim_step_flat (R7) | at most 1 % | 0.86 % | ss_cold | met on the schematic |
