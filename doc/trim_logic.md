@@ -108,12 +108,19 @@ time, CODE equal to TRIM at DONE and the pass-through of all four pins
 are checked too. It prints a line a case and `failures = N`.
 
 `tb/tb_reset.sv` (Icarus) holds RST_N low from time 0 with CLK running
-and every input known, releases it, and reads every output bit 5 ns after
-each edge of CLK: with TMODE low, with TMODE high through the reset (the
-search then starts from the release), and with a second reset in the
-middle of a search. It prints `reset_x = N`, the output bits read X or Z.
+and every input known, releases it, and reads every output bit 20 ns after
+time 0 and 5 ns after each edge of CLK: with TMODE low, with TMODE high
+through the reset (the search then starts from the release), and with a
+second reset in the middle of a search. `tb/logic.sh` runs it twice: on the
+RTL, and on the netlist that Yosys maps to the kit's sky130_fd_sc_hd cells
+(the kit's functional cell models with unit delays; the mapped netlist
+before placement, made by the bench itself). It prints `reset_x = N`, the
+output bits read X or Z in both runs together. Checked once by hand: with
+CODE's reset left out of the RTL, both runs read 1128 X bits.
 
-`tb/logic.sh` runs both (signoff's command bench `logic`).
+`tb/logic.sh` runs the search bench and both reset runs (signoff's command
+bench `logic`). The channel is named by the one line of `tb/channel.f`
+that is not a comment.
 
 ## The flow (`flow/`)
 
@@ -131,24 +138,41 @@ and the flow's KLayout DRC.
 ## Runs
 
 Run A, `signoff sim signoff/heitrim.toml logic --corner tt` on commit
-32b57e2, against the stand-in channel `tb/standin_model.sv` (a second-order
+0b23139, against the stand-in channel `tb/standin_model.sv` (a second-order
 loop with the offset and the trim, no noise; not the model): failures = 0
 of 23 cases, 20 at the optimum itself and 3 one code off at ties of half a
 step; worst |residual| at the search's code within +-6.35 mV 25.9 uV;
-reset_x = 0 over 10750 reads. Beyond the range the code stays at its end:
-+-6.45 mV leave 50 and 100 uV, +-7 mV 600 and 650 uV.
+reset_x = 0 (0 of 10750 reads on the RTL, 0 of 10750 on the 462-cell
+mapped netlist). Beyond the range the code stays at its end: +-6.45 mV
+leave 50 and 100 uV, +-7 mV 600 and 650 uV.
 
-Run B, `signoff sim signoff/heitrim.toml flow --corner tt` on commit
-32b57e2: ORFS 177 s; 548 cells after synthesis (5050 um^2), die 122 x
-122 um at 35 % utilisation; setup slack 932.55 ns at slow (935.31 at
-fast), hold slack 0.1758 ns at slow and 0.0974 ns at fast: setup_slack_ns
-= 932.5516, hold_slack_ns = 0.0974, route_violations = 0. The worst hold
-path is BS into `bs_n` at the fast corner, against the SDC's 1 ns floor of
-CLK to BS; the flow added 71 delay cells for hold (BS, TMODE and the
-user's pins, whose least input delay is 0).
+Run B, the same command on a copy of commit 0b23139 with the model's files
+(model/, the model's working tree as it stood at 19:30 UTC on the day of
+this commit, not yet committed on its branch) and tb/channel.f's line
+switched to the model: failures = 0, 21 of 23 at the optimum itself, worst
+|residual| at the code within +-6.35 mV 25.9 uV (at -0.025 mV and -3.125
+mV: ties of half a step); reset_x = 0. The model ran with its own
+defaults: noise on, seed 1. The same compiled bench run by hand (`vvp` with
+a plusarg) gave failures = 0 with `+seed=7`, with `+noise_off`, with
+`+cmp_vos_mv=20` (comparator offset 20 mV; worst in-range residual
+27.5 uV) and with `+trim_step_uv=45` (a 45 uV step: the range is then
++-5.7 mV, so the +-6.3 and +-6.35 mV cases end at the range's end, as their
+optimum does).
 
-Run C, the planted fault (tests/faults/trim_keep_sign.patch, [[fault]]
+Run C, `signoff sim signoff/heitrim.toml flow --corner tt` on commit
+32b57e2 (rtl/ and flow/ are the same at 0b23139): ORFS 177 s; 548 cells
+after synthesis (5050 um^2), die 122 x 122 um at 35 % utilisation; setup
+slack 932.55 ns at slow (935.31 at fast), hold slack 0.1758 ns at slow and
+0.0974 ns at fast: setup_slack_ns = 932.5516, hold_slack_ns = 0.0974,
+route_violations = 0. The worst hold path is BS into `bs_n` at the fast
+corner, against the SDC's 1 ns floor of CLK to BS; the flow added 71 delay
+cells for hold (BS, TMODE and the user's pins, whose least input delay is
+0). Without the derate the fast corner's hold slack read 0.1153 ns (the
+derate is applied).
+
+Run D, the planted fault (tests/faults/trim_keep_sign.patch, [[fault]]
 trim_keep_sign: the keep test written ones >= half), applied to a copy of
-commit 32b57e2 and run with `signoff sim signoff/heitrim.toml logic
+commit 0b23139 and run with `signoff sim signoff/heitrim.toml logic
 --corner tt`: failures = 23 (every case MISS; at 0 mV the search ends at
 code 255, where the optimum is 128), reset_x = 0; row logic_bench missed.
+The same patch on run B's copy (the model): failures = 23.
