@@ -23,5 +23,5 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# hold repaired to 0.1 ns beyond zero, so the routed result keeps a margin
-export HOLD_SLACK_MARGIN = 0.1
+# hold repaired to 0.25 ns beyond zero, so the routed result keeps a margin
+export HOLD_SLACK_MARGIN = 0.25

@@ -152,7 +152,10 @@ this commit, not yet committed on its branch) and tb/channel.f's line
 switched to the model: failures = 0, 21 of 23 at the optimum itself, worst
 |residual| at the code within +-6.35 mV 25.9 uV (at -0.025 mV and -3.125
 mV: ties of half a step); reset_x = 0. The model ran with its own
-defaults: noise on, seed 1. The same compiled bench run by hand (`vvp` with
+defaults: noise on, seed 1. The trim's direction, checked against the model: its
+own optimum for +1.234 mV is code 103 and for -2.468 mV code 177 (a
+positive offset is cancelled by a lower code), so a higher TRIM adds
+positive offset at the input, as the search assumes. The same compiled bench run by hand (`vvp` with
 a plusarg) gave failures = 0 with `+seed=7`, with `+noise_off`, with
 `+cmp_vos_mv=20` (comparator offset 20 mV; worst in-range residual
 27.5 uV) and with `+trim_step_uv=45` (a 45 uV step: the range is then
