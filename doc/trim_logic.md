@@ -162,16 +162,18 @@ a plusarg) gave failures = 0 with `+seed=7`, with `+noise_off`, with
 +-5.7 mV, so the +-6.3 and +-6.35 mV cases end at the range's end, as their
 optimum does).
 
-Run C, `signoff sim signoff/heitrim.toml flow --corner tt` on commit
-32b57e2 (rtl/ and flow/ are the same at 0b23139): ORFS 177 s; 548 cells
-after synthesis (5050 um^2), die 122 x 122 um at 35 % utilisation; setup
-slack 932.55 ns at slow (935.31 at fast), hold slack 0.1758 ns at slow and
-0.0974 ns at fast: setup_slack_ns = 932.5516, hold_slack_ns = 0.0974,
-route_violations = 0. The worst hold path is BS into `bs_n` at the fast
-corner, against the SDC's 1 ns floor of CLK to BS; the flow added 71 delay
-cells for hold (BS, TMODE and the user's pins, whose least input delay is
-0). Without the derate the fast corner's hold slack read 0.1153 ns (the
-derate is applied).
+Run C, `signoff sim signoff/heitrim.toml flow --corner tt` on the files
+of commit a7be765 (HOLD_SLACK_MARGIN 0.25 ns): ORFS 181 s; 548 cells after
+synthesis (5050 um^2), die 122 x 122 um at 35 % utilisation; setup slack
+931.36 ns at slow (934.92 at fast), hold slack 1.1455 ns at slow and
+0.2550 ns at fast: setup_slack_ns = 931.3556, hold_slack_ns = 0.255,
+route_violations = 0 (the router's last count and its report both 0).
+The worst hold path is a register's own loop (trial[4]) at the fast
+corner; the flow added 159 delay cells for hold, most on the user's pins
+and TMODE, whose least input delay is 0. An earlier run with a margin of
+0.1 ns (commit 32b57e2) left 0.0974 ns, on BS into `bs_n` at the fast
+corner against the SDC's 1 ns floor of CLK to BS; without the derate that
+run's fast hold slack read 0.1153 ns (the derate is applied).
 
 Run D, the planted fault (tests/faults/trim_keep_sign.patch, [[fault]]
 trim_keep_sign: the keep test written ones >= half), applied to a copy of
