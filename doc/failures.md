@@ -365,3 +365,17 @@ with one device changed, not kept):
   renamed, A1/A2/A3 outputs split at the op-amp), exits 2 when a split
   is missing; the body feeds IB_A1..IB_A3 from the bias block loaded by
   the level shifter (review L9).
+
+## the trim logic
+
+- **The gate-level reset test read 21 X bits at time 0** (tb/logic.sh, the
+  netlist mapped to sky130_fd_sc_hd, a scratch run before its commit).
+  Cause: the bench's first read came 1 ns after time 0, before the reset
+  had passed a flip-flop and a multiplexer of the kit's unit-delay cell
+  models (the RTL, with no delays, read clean). Fix: the first read, and
+  the read after the mid-search reset, 20 ns in, still before any clock
+  edge: 0 X bits in 10750 reads on both (Heitrim: the trim logic, run A).
+- **The first flow run held hold to 0.0974 ns**, under its own repair
+  margin of 0.1 ns (flow bench, commit 32b57e2; the worst path BS into the
+  falling-edge register against the constraint's 1 ns floor of CLK to BS).
+  Fix: HOLD_SLACK_MARGIN 0.25 ns: 0.255 ns worst, at fast (run C).
