@@ -66,7 +66,7 @@ model, which is not built yet.
 | gain_margin: every loop | at least 10 dB | 12.1 dB | ss_cold | met |
 | startup: 10 us and 1 ms ramps, reference late | at most 50 us | 10.9 us | ss_cold | met |
 | sndr, agree (model) | 70 dB, 1 % | | | not built (pending) |
-| logic_bench, logic_reset, setup_slack, hold_slack, route | | | | not built (pending) |
+| logic_bench, logic_reset, setup_slack, hold_slack, route | | | | built, not yet in a CI run (Heitrim: the trim logic) |
 | own: sys_offset (R1) | +-100 uV | 0.40 uV | tt | met |
 | own: headroom_source, headroom_floor (R2) | at least 0 | 50.7 mV, 47.5 mV | ss_cold, ff_hot | met |
 | own: headroom of A1/A2 tail, cascode, load; A3 load, tail; rest (L10) | at least 0 | 54.7, 109.8, 265.2, 308.7, 221.0, 71.0 mV | worst corner each | met |
@@ -117,6 +117,10 @@ the whole channel with integ1 extracted):
 
 `.ci/run` installs what the project uses and runs `make check`.
 
+The trim logic (Heitrim: the trim logic, doc/): `make logic` runs its
+bench around the channel and its reset test, `make flow` the kit's stock
+ORFS flow on it at slow and fast (about 3 minutes).
+
 Outside CI: `make crossings` (each block's shortest bench at the crossings
 of the specification's ranges, recorded in Heitrim: the crossings) and
 `make dcrec C=corner` (after `make sim B=dc C=corner`, a 20 us record of
@@ -139,10 +143,13 @@ run).
 design/    one block a file (SPICE subcircuits)
 layout/    integ1's Magic script, its Makefile, the layout picture's script
 benches/   plain ngspice decks and the command benches (dc, trim_op, stability)
+rtl/       the trim controller (SystemVerilog)
+tb/        its bench, reset test and the bench's stand-in channel
+flow/      its ORFS configuration, constraints and script
 measure/   the dc bench's bit count, DC error and decision counts (product code, tested)
 tests/     unit tests; tests/cases the project's own test inputs; tests/faults the planted faults
 signoff/   heitrim.toml, integ1.toml, the locked limits' copy, pending
 crossings/ the crossings' configuration (outside CI)
 doc/       blocks, the review table, design failures, the residual hold by hold,
-           the crossings, integ1's layout, the second review's cases
+           the crossings, integ1's layout, the second review's cases, the trim logic
 ```
