@@ -12,7 +12,8 @@ biasop: the bias block's copies on their real loads, operating point
 * region by design; the stack is saturated when its top device is, so the
 * bottom devices are printed as notes and left out of the worst.
 .include ../design/pgia.spice
-.include ../design/heitrim.spice
+* the top: the netlist of its xschem schematic, design/heitrim.sch (make netlist)
+.include ../build/xschem/heitrim.spice
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}

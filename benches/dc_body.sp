@@ -13,7 +13,8 @@
 *   CLK 512 kHz, 2 ns edges, through 50 ohm; RSTN low until 2.25 periods,
 *     then high (a mid-phase release); G = 00 (gain 1); TRIM = 128; SHORT = 0
 .include $ROOT/design/pgia.spice
-.include $ROOT/design/heitrim.spice
+* the top: the netlist of its xschem schematic, design/heitrim.sch (make netlist)
+.include $ROOT/build/xschem/heitrim.spice
 
 VDDA VDDAS 0 {vdd}
 RDDA VDDAS VDDA 1

@@ -8,7 +8,8 @@ power: the whole channel at gain 64, modulator running
 * p_mw is the net power that the macro takes from the bench.
 * Prints: p_mw (the row's figure), p_vdda_mw, p_vddd_mw, p_ref_mw.
 .include ../design/pgia.spice
-.include ../design/heitrim.spice
+* the top: the netlist of its xschem schematic, design/heitrim.sch (make netlist)
+.include ../build/xschem/heitrim.spice
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}

@@ -1,3 +1,8 @@
+* Test input of tests/test_netlist.py: the hand-written top of Heitrim as it
+* stood at commit d9cebc7, before its xschem schematic (design/heitrim.sch)
+* replaced it; the schematic's netlist is held equivalent to it. Change it
+* only with the schematic, on purpose.
+*
 * heitrim: the top of the Heitrim channel. It wires the blocks and nothing
 * else (the architecture's block diagram); it never .includes a leaf, so a
 * bench that gets the leaf cells from signoff has each defined once.

@@ -9,8 +9,9 @@ of at most 200 uV after one trim at 27 C, held from -40 to 85 C and over
 1.62 to 1.98 V.
 
 The whole channel is built on transistors of the kit (every block a SPICE
-subcircuit under `design/`, sizes explained beside each device) and
-converts at the typical corner. The trim step is a ratio of like
+subcircuit under `design/`, sizes explained beside each device, with an
+xschem symbol of the same pins; the top, `heitrim`, an xschem schematic of
+those symbols) and converts at the typical corner. The trim step is a ratio of like
 res_high_po segments (a current made from the reference through R_REF,
 dropped across R_T of the same unit segment), and both integrators are
 double-sampled.
@@ -95,6 +96,15 @@ bits counted from BS and from D[1:0]):
 
     make dc
 
+The top's netlist, `build/xschem/heitrim.spice`, from its schematic
+`design/heitrim.sch` (xschem with the kit's xschemrc; each block's symbol
+netlists as one instance line of its hand-written subcircuit, so the
+netlist is `.subckt heitrim` with the blocks and the estimated wire loads).
+Every bench of the whole channel includes it, and `make sim`, `make dc`,
+`make test` and `make check` make it first:
+
+    make netlist
+
 integ1's layout, drawn by its Magic script (GDS under build/, never
 committed):
 
@@ -122,16 +132,20 @@ run).
   mismatch samples, and holds each figure to the specification. Its last
   line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
   means that all that failed stands in `signoff/pending`.
-- ngspice (with the kit under `$PDK_ROOT`), Magic (integ1's layout), Python
-  3 with pytest, make.
+- ngspice (with the kit under `$PDK_ROOT`), xschem (the top's netlist; it
+  needs `$HOME/.xschem`, which `make netlist` makes), Magic (integ1's
+  layout), Python 3 with pytest, make.
 
 ## Layout of the repository
 
 ```
-design/    one block a file (SPICE subcircuits)
+design/    one block a file (SPICE subcircuits), each block's xschem symbol,
+           the top's xschem schematic (heitrim.sch)
 layout/    integ1's Magic script, its Makefile, the layout picture's script
 benches/   plain ngspice decks and the command benches (dc, trim_op, stability)
-measure/   the dc bench's bit count, DC error and decision counts (product code, tested)
+measure/   the dc bench's bit count, DC error and decision counts; the netlist
+           comparison of the top against the hand-written top it replaced
+           (product code, tested)
 tests/     unit tests; tests/cases the project's own test inputs; tests/faults the planted faults
 signoff/   heitrim.toml, integ1.toml, the locked limits' copy, pending
 crossings/ the crossings' configuration (outside CI)
