@@ -9,6 +9,12 @@
 #                 configuration (the README's test command; CI runs it)
 #   make test     the project's own tests alone
 #   make layout   integ1's GDS from layout/integ1.tcl (Magic)
+#   make plotruns the short benches that the datasheet's plots read (trim_op,
+#                 trimdnl with their 30 samples, trimstep, noise) at tt, into
+#                 build/signoff/heitrim (about 10 minutes on 2 cores)
+#   make plots    the datasheet's plots, doc/*.png, from PLOT_OUT (default
+#                 build/signoff/heitrim: a whole `signoff run`, which holds
+#                 the dc bench too); PLOT_RUN names the run in the captions
 #   make sim B=bench C=corner   one bench at one corner while designing
 #   make crossings  the crossings, once, outside CI (recorded in doc/)
 #   make dcrec C=corner  after `make sim B=dc C=corner`: a 20 us record of
@@ -34,7 +40,7 @@ XSCHEM   ?= xschem
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST  := build/xschem/heitrim.spice
 
-.PHONY: dc dcrec check test signoff sim crossings layout clean netlist
+.PHONY: dc dcrec check test signoff sim crossings layout clean netlist plots plotruns
 
 netlist: $(NETLIST)
 
@@ -82,6 +88,19 @@ check: test signoff
 
 sim: netlist
 	$(SIGNOFF) sim signoff/heitrim.toml $(B) --corner $(C)
+
+PLOT_OUT ?= build/signoff/heitrim
+PLOT_RUN ?=
+PLOTS    := dc_transfer residual trimstep noise
+
+plotruns: netlist
+	$(SIGNOFF) sim signoff/heitrim.toml trim_op trimstep trimdnl noise --corner tt -j 2 --out build/signoff/heitrim
+
+# each script fails on a missing input; ONLY=name makes one plot
+plots:
+	@for p in $(or $(ONLY),$(PLOTS)); do \
+	  echo "$(PYTHON) doc/plots/$$p.py $(PLOT_OUT)"; \
+	  $(PYTHON) doc/plots/$$p.py $(PLOT_OUT) --run "$(PLOT_RUN)" || exit 1; done
 
 clean:
 	rm -rf build

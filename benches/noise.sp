@@ -19,6 +19,7 @@ noise: input-referred noise of level shifter and PGIA
 * These are .noise results of the continuous-time front end; the clocked
 * modulator's kT/C noise is not in them (ngspice has no periodic noise).
 * The default sparse solver is used: KLU breaks .noise.
+* Writes noise_density.txt (the gain-64 density, below) for the datasheet.
 .param vin_p=0 vin_n=0 short=0
 .param t7=1 t6=0 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
 .param s1=0 s8=0 s64=1
@@ -32,6 +33,12 @@ let vn_out1_wide_uv = 0
 let vn_out1_hi_uv = 0
 noise v(out,vcm) vinp dec 20 1 2k
 let vn_uv = inoise_total*1e6
+* the input-referred density at gain 64 for the datasheet's plot
+* (doc/plots/noise.py): frequency, inoise_spectrum (V/sqrt(Hz)),
+* frequency, onoise_spectrum, in the run's folder
+setplot noise1
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
+setplot noise2
 echo "vn_uv = $&vn_uv"
 alterparam s64=0
 alterparam s1=1

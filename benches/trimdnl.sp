@@ -7,6 +7,7 @@
 *   dnl_code     the code k where it is
 *   trim_lsb_uv  the end-point LSB of this sample, uV
 * The budget is 0.2 LSB sigma; each sample's worst |DNL| is printed.
+* Writes trim_codes.txt (LSP - LSN at each code) for the datasheet.
 VDD vdd 0 {vdd}
 VRP vrp_s 0 1.1
 RRP vrp_s vrefp 100
@@ -108,5 +109,13 @@ let trim_lsb_uv = lsb * 1e6
 echo "dnl_lsb = $&dnl_lsb"
 echo "dnl_code = $&dnl_code"
 echo "trim_lsb_uv = $&trim_lsb_uv"
+* every code's LSP - LSN for the datasheet's plot (doc/plots/trimstep.py):
+* code and V in trim_codes.txt in the run's folder (a plot of its own, whose
+* scale is the code)
+setplot new
+let code = vector(256)
+let vdiff = const.vc
+setscale code
+wrdata trim_codes.txt vdiff
 .endc
 .end

@@ -1,0 +1,126 @@
+"""What the datasheet's plot scripts share: finding a bench's run folders
+in a signoff output, reading what the bench printed, naming the run.
+
+A signoff output (build/signoff/heitrim after `signoff run`, or the folder
+given to `signoff sim ... --out`) holds spec/BENCH/CORNER for a run at a
+corner and spec/BENCH/CORNER_sample_N for mismatch sample N. In each, a
+deck bench's output is run.log, a command bench's command.log; the lines
+"name = number" are its figures and "note: ..." its notes.
+
+Every reader here fails loudly (PlotError, and the scripts exit 1): a
+missing folder, run, file or line is never a blank plot.
+"""
+
+import datetime
+import os
+import re
+import sys
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.M)
+DEFAULT_OUT = os.path.join("build", "signoff", "heitrim")
+
+
+class PlotError(Exception):
+    """An input of a plot is missing or can't be read."""
+
+
+def runs(out_dir, bench, corner):
+    """[(label, folder)] of BENCH at CORNER: the run at the corner itself
+    and its mismatch samples, in sample order; at least one."""
+    base = os.path.join(out_dir, "spec", bench)
+    if not os.path.isdir(base):
+        raise PlotError(f"no runs of {bench} in {out_dir} (no folder {base})")
+    found = []
+    for name in os.listdir(base):
+        if name == corner:
+            found.append((-1, f"{corner}", os.path.join(base, name)))
+            continue
+        m = re.fullmatch(re.escape(corner) + r"_sample_(\d+)", name)
+        if m:
+            found.append((int(m.group(1)), f"{corner} sample {m.group(1)}",
+                          os.path.join(base, name)))
+    if not found:
+        raise PlotError(f"no run of {bench} at {corner} in {base}")
+    return [(label, path) for _, label, path in sorted(found)]
+
+
+def bench_log(folder):
+    """The text that the bench printed in this run folder."""
+    for name in ("command.log", "run.log"):
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            return open(path, errors="replace").read()
+    raise PlotError(f"no command.log or run.log in {folder}")
+
+
+def figures(text):
+    """{name: last value printed under it}."""
+    return {k: float(v) for k, v in FIGURE.findall(text)}
+
+
+def figure(text, name, where):
+    vals = figures(text)
+    if name not in vals:
+        raise PlotError(f"{where}: the bench printed no {name}")
+    return vals[name]
+
+
+def read_columns(path, ncols):
+    """Rows of a whitespace table of ncols numbers (ngspice's wrdata)."""
+    if not os.path.isfile(path):
+        raise PlotError(f"no file {path}")
+    rows = []
+    for i, line in enumerate(open(path), 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != ncols:
+            raise PlotError(f"{path}:{i}: {len(parts)} columns, expected {ncols}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError:
+            raise PlotError(f"{path}:{i}: not a number: {line.strip()!r}")
+    if not rows:
+        raise PlotError(f"{path} holds no rows")
+    return rows
+
+
+def source(out_dir, bench, folders, extra=None):
+    """The caption's line naming the run: the output folder, the bench,
+    its runs, the time of the newest log, and what the caller adds."""
+    newest = max(os.path.getmtime(f) for f in folders)
+    when = datetime.datetime.fromtimestamp(newest, datetime.timezone.utc)
+    text = (f"run: {os.path.normpath(out_dir)}, bench {bench}, "
+            f"{len(folders)} run{'s' if len(folders) != 1 else ''}, "
+            f"{when:%Y-%m-%d %H:%M} UTC")
+    return text + (f"; {extra}" if extra else "")
+
+
+def arguments(doc, default_png):
+    """OUT_DIR [-o PNG] [--corner C] [--run TEXT] from the command line."""
+    import argparse
+    ap = argparse.ArgumentParser(description=doc.split("\n\n")[0])
+    ap.add_argument("out_dir", nargs="?", default=DEFAULT_OUT,
+                    help=f"signoff output folder (default {DEFAULT_OUT})")
+    ap.add_argument("-o", "--png", default=default_png, help=f"default {default_png}")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--run", default=None,
+                    help="what made the run, for the caption (e.g. 'signoff sim on commit abc1234')")
+    return ap.parse_args()
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def main(make):
+    """Runs make(), turning a PlotError into a message and exit 1."""
+    try:
+        path = make()
+    except PlotError as e:
+        print(f"plot: {e}", file=sys.stderr)
+        sys.exit(1)
+    print(f"plot: wrote {path}")
