@@ -79,7 +79,7 @@ def make():
                  f"continuous-time .noise, no kT/C", fontsize=9)
     fig.text(0.01, 0.005, runlib.source(args.out_dir, "noise", [folder], args.run),
              fontsize=6.5, color="0.3")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(args.png, dpi=100)
     return args.png
 

@@ -15,6 +15,7 @@ import datetime
 import os
 import re
 import sys
+import textwrap
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.M)
 DEFAULT_OUT = os.path.join("build", "signoff", "heitrim")
@@ -93,7 +94,8 @@ def source(out_dir, bench, folders, extra=None):
     text = (f"run: {os.path.normpath(out_dir)}, bench {bench}, "
             f"{len(folders)} run{'s' if len(folders) != 1 else ''}, "
             f"{when:%Y-%m-%d %H:%M} UTC")
-    return text + (f"; {extra}" if extra else "")
+    text += f"; {extra}" if extra else ""
+    return textwrap.fill(text, width=125)
 
 
 def arguments(doc, default_png):

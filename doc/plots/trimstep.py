@@ -97,7 +97,7 @@ def make():
     src = runlib.source(args.out_dir, "trimdnl" + (" and trimstep" if notes else ""),
                         folders, args.run)
     fig.text(0.01, 0.005, src, fontsize=6.5, color="0.3")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(args.png, dpi=100)
     return args.png
 

@@ -88,6 +88,28 @@ Noise of the clocked circuit: ngspice's .noise of the continuous-time
 front end only; the modulator's kT/C noise is not in any figure yet (the
 model will add it, as an estimate).
 
+## Plots
+
+The datasheet's curves, each made by its script in doc/plots/ from a
+signoff output folder, its run named in the picture's caption:
+
+- doc/residual.png: the residual after one trim at 27 C, 1.8 V, at each of
+  the nine holds (-40/27/85 C, 1.62/1.8/1.98 V), 30 mismatch samples at tt:
+  worst 88.7 uV (sample 23), codes 99 to 148.
+- doc/trimstep.png: the trim step at every code, 30 mismatch samples at tt
+  (trimdnl), with trimstep's steps at codes 0, 128, 255 at -40, 27, 85 C:
+  LSB 47.73 to 52.30 uV, worst |DNL| 0.481 LSB (sample 16).
+- doc/noise.png: the front end's input-referred noise density at gain 64
+  at tt (.noise, continuous time, no kT/C): 2.47 uV from 1 Hz to 2 kHz.
+
+These three came from `make plotruns` (signoff sim of trim_op, trimstep,
+trimdnl and noise at tt on 2 cores, 939 s) on commit cfaa926, then `make
+plots ONLY="residual trimstep noise"`. The DC transfer's script
+(doc/plots/dc_transfer.py, the dc bench's densities against the ideal
+line) is tested on a made-up run folder only: the dc bench (about an hour)
+was not run for it, so doc/dc_transfer.png is not made yet; `make plots`
+after a whole `signoff run` makes all four.
+
 ## Commands
 
 The main job, the whole channel on transistors at the typical corner and
@@ -150,5 +172,6 @@ tests/     unit tests; tests/cases the project's own test inputs; tests/faults t
 signoff/   heitrim.toml, integ1.toml, the locked limits' copy, pending
 crossings/ the crossings' configuration (outside CI)
 doc/       blocks, the review table, design failures, the residual hold by hold,
+           the datasheet's plots and their scripts (doc/plots/),
            the crossings, integ1's layout, the second review's cases
 ```
