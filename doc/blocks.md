@@ -14,6 +14,13 @@ that a bench that gets the leaves from signoff has each defined once.
 `ota_fc` (one file, a parameterised subcircuit) is included by `integ1` and
 `integ2`; it is part of each of those leaves.
 
+The xschem view: each block but `opamp2s` (inside `pgia`) has a symbol,
+`design/CELL.sym`, whose pins are the subcircuit's in the same order and
+which netlists as one instance line of the hand-written subcircuit (no
+schematic below it). The top is the schematic `design/heitrim.sch` of those
+symbols; `make netlist` writes its netlist, `build/xschem/heitrim.spice`,
+which the benches of the whole channel include.
+
 ## bias
 `bias VREFP VREFN IB_LS IU_REF IB_A1 IB_A2 IB_A3 IB_OTA1 IB_OTA2 VDD VSS`
 
@@ -93,3 +100,5 @@ holds Q through LATCH low. Q = 1 when INP > INN. RSTB low forces Q = 0.
 
 ## heitrim (top)
 `heitrim VDDA VSSA VDDD VSSD INP INN VREFP VREFN VCM CLK RSTN G1 G0 T7 T6 T5 T4 T3 T2 T1 T0 SHORT BS D1 D0`
+(the order of the schematic's ipin and opin, as its netlist's .subckt line
+gives it)
