@@ -9,8 +9,9 @@ of at most 200 uV after one trim at 27 C, held from -40 to 85 C and over
 1.62 to 1.98 V.
 
 The whole channel is built on transistors of the kit (every block a SPICE
-subcircuit under `design/`, sizes explained beside each device) and
-converts at every corner of the specification. The trim step is a ratio of
+subcircuit under `design/`, sizes explained beside each device, with an
+xschem symbol of the same pins; the top, `heitrim`, an xschem schematic of
+those symbols) and converts at every corner of the specification. The trim step is a ratio of
 like res_high_po segments (a current made from the reference through
 R_REF, dropped across R_T of the same unit segment), and both integrators
 are double-sampled, with the loop scaled for the OTAs' range at 1.62 V
@@ -95,6 +96,28 @@ integ1, with KLU.
 Noise of the clocked circuit: ngspice's .noise of the continuous-time front
 end only; kT/C noise of the modulator is in no figure here yet.
 
+## Plots
+
+The datasheet's curves, each made by its script in doc/plots/ from a
+signoff output folder, its run named in the picture's caption:
+
+- doc/residual.png: the residual after one trim at 27 C, 1.8 V, at each of
+  the nine holds (-40/27/85 C, 1.62/1.8/1.98 V), 30 mismatch samples at tt:
+  worst 88.7 uV (sample 23), codes 99 to 148.
+- doc/trimstep.png: the trim step at every code, 30 mismatch samples at tt
+  (trimdnl), with trimstep's steps at codes 0, 128, 255 at -40, 27, 85 C:
+  LSB 47.73 to 52.30 uV, worst |DNL| 0.481 LSB (sample 16).
+- doc/noise.png: the front end's input-referred noise density at gain 64
+  at tt (.noise, continuous time, no kT/C): 2.47 uV from 1 Hz to 2 kHz.
+
+These three came from `make plotruns` (signoff sim of trim_op, trimstep,
+trimdnl and noise at tt on 2 cores, 939 s) on commit cfaa926, then `make
+plots ONLY="residual trimstep noise"`. The DC transfer's script
+(doc/plots/dc_transfer.py, the dc bench's densities against the ideal
+line) is tested on a made-up run folder only: the dc bench (about an hour)
+was not run for it, so doc/dc_transfer.png is not made yet; `make plots`
+after a whole `signoff run` makes all four.
+
 ## Commands
 
 The main job, the whole channel on transistors at the typical corner and
@@ -102,6 +125,15 @@ its DC transfer at -150, 0 and +150 mV (gain 1, 64 settling bits, then 384
 bits counted from BS and from D[1:0]):
 
     make dc
+
+The top's netlist, `build/xschem/heitrim.spice`, from its schematic
+`design/heitrim.sch` (xschem with the kit's xschemrc; each block's symbol
+netlists as one instance line of its hand-written subcircuit, so the
+netlist is `.subckt heitrim` with the blocks and the estimated wire loads).
+Every bench of the whole channel includes it, and `make sim`, `make dc`,
+`make test` and `make check` make it first:
+
+    make netlist
 
 integ1's layout, drawn by its Magic script (GDS under build/, never
 committed):
@@ -134,22 +166,27 @@ run).
   mismatch samples, and holds each figure to the specification. Its last
   line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
   means that all that failed stands in `signoff/pending`.
-- ngspice (with the kit under `$PDK_ROOT`), Magic (integ1's layout), Python
-  3 with pytest, make.
+- ngspice (with the kit under `$PDK_ROOT`), xschem (the top's netlist; it
+  needs `$HOME/.xschem`, which `make netlist` makes), Magic (integ1's
+  layout), Python 3 with pytest, make.
 
 ## Layout of the repository
 
 ```
-design/    one block a file (SPICE subcircuits)
+design/    one block a file (SPICE subcircuits), each block's xschem symbol,
+           the top's xschem schematic (heitrim.sch)
 layout/    integ1's Magic script, its Makefile, the layout picture's script
 benches/   plain ngspice decks and the command benches (dc, trim_op, stability)
 rtl/       the trim controller (SystemVerilog)
 tb/        its bench, reset test and the bench's stand-in channel
 flow/      its ORFS configuration, constraints and script
-measure/   the dc bench's bit count, DC error and decision counts (product code, tested)
+measure/   the dc bench's bit count, DC error and decision counts; the netlist
+           comparison of the top against the hand-written top it replaced
+           (product code, tested)
 tests/     unit tests; tests/cases the project's own test inputs; tests/faults the planted faults
 signoff/   heitrim.toml, integ1.toml, the locked limits' copy, pending
 crossings/ the crossings' configuration (outside CI)
 doc/       blocks, the review table, design failures, the residual hold by hold,
+           the datasheet's plots and their scripts (doc/plots/),
            the crossings, integ1's layout, the second review's cases, the trim logic
 ```
