@@ -65,12 +65,15 @@ OP_FALLBACK = re.compile(r"Transient op started")
 #                to its other state with nothing driving it. At 1e-15 a 20 us
 #                record of the channel gives the bits of a 20 ps step
 #                (Design failures, benches)
-#   bypass=1     skips a device whose terminal voltages moved less than the
-#                Newton tolerances since it was last evaluated (its current
-#                still follows to first order); the same bits, about 13 %
-#                less time side by side
-# The largest step stays 20 ns: at 100 ns Q flipped in a quiet half period.
-OPTIONS = "klu bypass=1 chgtol=1e-15"
+# No device bypass (bypass=0, as with the option left out): with
+# bypass=1, at the 20 ns largest step the comparator's SR latch fell from 1
+# to 0 in a quiet precharge at ff_hot, 1 ns before CLK's edge with LATCH
+# low (the bench's q_overturned read 2, at the same edge of two inputs);
+# the same 8.5 us of that deck with the option left out, or at a 1 ns step
+# with bypass=1, held Q until LATCH rose and then decided (Design
+# failures, the modulator's decisions). Bypass had saved about 13 % of the
+# time.
+OPTIONS = "klu bypass=0 chgtol=1e-15"
 STEP = "20n"
 SAVES = ["bs", "d0", "d1", "xdut.q"]
 

@@ -282,6 +282,18 @@ DRC of the script's output (`make -C layout drc`) or in signoff's LVS
   is high, slave from P1's rise), whose gap is the delay line's 9.5 ns at
   ff_hot; D now moves once a period, a gap after CLK's rise, and the
   same record read D0 and D1 equal to BS in every period (13 periods).
+- **Q fell in a quiet precharge: device bypass** (L7). After the two
+  fixes below, the dc bench at ff_hot (`signoff sim signoff/heitrim.toml
+  dc --corner ff_hot`, 2360 s) read bits_agree 5 (309 before) and
+  q_overturned 2, both overturns at the same edge of the -150 mV and 0 mV
+  runs, 7.9126 us: Q fell from 1 to 0 about 1 ns before CLK's edge with
+  LATCH low, in the comparator's precharge, with nothing driving it. The
+  first 8.5 us of that deck, run three ways: as the bench ran it (KLU,
+  bypass=1, chgtol 1e-15, 20 ns step), Q fell there again; with the bypass
+  option left out, and with bypass=1 at a 1 ns largest step, Q held until
+  LATCH rose and then fell on the decision, 1.4 ns after the edge. Device
+  bypass skipped the latch's devices across the step and let it flip
+  numerically. Fix: the dc bench's decks run with bypass=0.
 - **LATCH fell as the phases started** (L7). The comparator clock fell on
   the early phases E1/E2, through the NOR4 and its load, while the same
   early phases drove the phase drivers: LATCH reached 10 % of VDD only
