@@ -73,13 +73,19 @@ XMN1 NN A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 .ends ck_tinv
 
 .subckt ck_dff D C Q VDD VSS
-* rising-edge master-slave flip-flop of clocked inverters: the master takes
-* D while C is low, the slave takes the master while C is high, and each
-* stage holds through a weak clocked inverter. Every stage's input is a
-* gate, so no stored node shares charge with another when the clock turns.
-* Two earlier cuts failed (Design failures, clkgen): transmission gates, whose
-* slave node flipped the master (dc bench, tt); six NAND gates, which raced
-* on the clock's falling edge (clkgen_tim, tt).
+* rising-edge master-slave flip-flop of clocked inverters (C2MOS): the
+* master takes D while C is low, the slave takes the master while C is high,
+* and each stage holds through a weak clocked inverter. The slave's input
+* is the master's own output node A, with no inverter between: while the
+* local clocks cross, both stages conduct through the same device type
+* (both NMOS as C falls, both PMOS as C rises), and a stage whose input
+* has just been pulled low (high) can then only pull its output high (low),
+* never on through the next. Every stage's input is a gate.
+* Three earlier cuts failed (Design failures, clkgen): transmission gates,
+* whose slave node flipped the master (dc bench, tt); six NAND gates, which
+* raced on the clock's falling edge (clkgen_tim, tt); this flip-flop with
+* an inverter between master and slave, which passed a high D through both
+* stages on C's falling edge (dc bench, ff_hot: D1 held 1 against BS)
 XCI C CB VDD VSS ck_inv
 XCC CB CI VDD VSS ck_inv
 * local clocks: two minimum inverters give CB and CI sharp edges whatever
@@ -89,9 +95,11 @@ XCC CB CI VDD VSS ck_inv
 XM1 D A CB CI VDD VSS ck_tinv
 XMI A AB VDD VSS ck_inv
 XMF AB A CI CB VDD VSS ck_tinv wn=0.42 wp=0.42
-XS1 AB S CI CB VDD VSS ck_tinv
-XSI S Q VDD VSS ck_inv
-XSF Q S CB CI VDD VSS ck_tinv wn=0.42 wp=0.42
+XS1 A S CI CB VDD VSS ck_tinv
+XSI S SB VDD VSS ck_inv
+XSF SB S CB CI VDD VSS ck_tinv wn=0.42 wp=0.42
+* output: Q = !SB = S = D as taken at C's rise
+XSO SB Q VDD VSS ck_inv
 .ends ck_dff
 
 .subckt ck_msl D Q M MB S SB VDD VSS
