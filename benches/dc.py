@@ -65,7 +65,7 @@ OP_FALLBACK = re.compile(r"Transient op started")
 #                to its other state with nothing driving it. At 1e-15 a 20 us
 #                record of the channel gives the bits of a 20 ps step
 #                (Design failures, benches)
-# No device bypass (bypass=0, as with the option left out): with
+# No device bypass (bypass=0): with
 # bypass=1, at the 20 ns largest step the comparator's SR latch fell from 1
 # to 0 in a quiet precharge at ff_hot, 1 ns before CLK's edge with LATCH
 # low (the bench's q_overturned read 2, at the same edge of two inputs);
