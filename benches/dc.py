@@ -24,10 +24,18 @@ from D[1:0] (two bits each period, one period late). It prints
                       the decision, which must come inside those 5 ns
     density_*         the ones-density of each input (from BS)
     ngspice_s         the longest of the three runs' wall time
+    agree_fs_pct      |d_model - d_transistors| * 2 * V_REF_IN / 400 mV, worst
+                      of the three inputs (the locked row agree): the model
+                      (model/heitrim_model.sv, its noise off, from the same
+                      reset) with its parameters measured at this corner by
+                      the model bench's block runs (benches/model_blocks.py,
+                      run here again: benches share no results)
+    density_model_*   the model's ones-density of each input
 
 and exits non-zero when a run fails or a measurement can't be made.
 """
 
+import importlib.util
 import os
 import re
 import subprocess
@@ -38,6 +46,11 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from measure import bits  # noqa: E402
+from model import hook  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("model_blocks", os.path.join(ROOT, "benches", "model_blocks.py"))
+model_blocks = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_blocks)
 
 VINS = [(-0.150, "m150"), (0.0, "0"), (0.150, "p150")]
 T = 1.0 / 512e3          # CLK period
@@ -207,6 +220,19 @@ def main():
     print(f"q_overturned = {overturned}")
     print(f"q_dec_ns = {1e9 * max(dec):.3f}")
     print(f"ngspice_s = {max(r[2] for r in results):.1f}")
+
+    # the model at the same inputs, from the same reset, its noise off
+    try:
+        params, _, _, _ = model_blocks.measure(outdir)
+        dens_model = hook.agree_densities(params, os.path.join(outdir, "model_agree"),
+                                          inputs=[v for v, _ in VINS])
+    except (model_blocks.BlockError, hook.ModelError, OSError) as e:
+        fail(f"model for agree_fs_pct: {e}")
+    worst = 0.0
+    for (vin, tag), (d_tr, _), d_mod in zip(VINS, pairs_bs, dens_model):
+        print(f"density_model_{tag} = {d_mod:.6f}")
+        worst = max(worst, bits.agree_fs_pct(d_mod, d_tr, vrefin))
+    print(f"agree_fs_pct = {worst:.4f}")
 
 
 if __name__ == "__main__":

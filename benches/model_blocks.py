@@ -1,0 +1,270 @@
+"""Block runs of the Heitrim model bench: the model's parameters, measured
+at the corner that signoff gives, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+Five ngspice runs, one thread each, at most two at once (deck bodies under
+benches/model_blocks/):
+    integ1   transient of integ1 (extracted under signoff) with clkgen and
+             integ2 as its load: each branch's Cs and Cdac charge gain,
+             the step with no net charge, the settling time constant and
+             the largest slope of the transfer (OTA GBW and slew)
+    integ2   the same for integ2 (schematic), the comparator as its load
+    cmp      the comparator clocked by clkgen on a slow ramp: offset and
+             hysteresis
+    fe       bias, level shifter and PGIA: gains, offset and pole at gain
+             1, the gain-1 noise at OUT in band and wide band, the gain-64
+             in-band noise (.noise, default sparse solver)
+    ota      each OTA's DC gain in an inverting loop (operating points)
+
+measure(outdir) returns (params, sources): params maps each model
+plusarg to its value, sources maps it to the block run that measured it
+(or "design" for a design value the model takes as it is). Any failed run,
+missing figure or unreadable record raises BlockError.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.getcwd()
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+from measure import bits  # noqa: E402
+
+TH = 976.5625e-9          # half period
+T0 = 10e-9                # first CLK edge of the block decks
+ERROR_WORDS = re.compile(r"^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|"
+                         r"could not find a valid modelname|no such vector", re.M)
+OP_FALLBACK = re.compile(r"Transient op started")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)$", re.M)
+
+# design values the model takes as they are (labelled "design" when printed)
+DESIGN = {
+    "i1_cs_pf": 2.0, "i1_cdac_pf": 2.0, "i1_beta": 8.0 / (8.0 + 2.0 + 2.0 + 0.3),
+    "i2_cs_pf": 1.0, "i2_cdac_pf": 0.5, "i2_beta": 4.0 / (4.0 + 1.0 + 0.5 + 0.3),
+    "i1_ci_pf": 8.0, "i2_ci_pf": 4.0,
+}
+U_S2 = {"integ1": 0.2, "integ2": 0.1}   # VIP - VIN in S2 of each deck
+DECKS = ["integ1", "integ2", "cmp", "fe", "ota"]
+
+
+class BlockError(Exception):
+    """A block run failed or its figure could not be read."""
+
+
+def write_and_run(name, header, netlist, outdir, corner):
+    body_path = os.path.join(ROOT, "benches", "model_blocks", f"{name}.sp")
+    wd = os.path.join(outdir, f"blk_{name}")
+    os.makedirs(wd, exist_ok=True)
+    deck = os.path.join(wd, f"{name}.sp")
+    with open(body_path) as f:
+        body = f.read().replace("$ROOT", ROOT)
+    with open(deck, "w") as f:
+        f.write(f"* model bench block run {name} at {corner}, written by benches/model_blocks.py\n")
+        f.write(header)
+        f.write(netlist)
+        f.write(body)
+    t0 = time.time()
+    log_path = os.path.join(wd, f"{name}.log")
+    with open(log_path, "w") as log:
+        rc = subprocess.call(["ngspice", "-b", deck], cwd=wd, stdout=log, stderr=subprocess.STDOUT)
+    secs = time.time() - t0
+    text = open(log_path).read()
+    if rc != 0 or ERROR_WORDS.search(text):
+        raise BlockError(f"block run {name}: ngspice failed (exit {rc}), see {log_path}")
+    if OP_FALLBACK.search(text):
+        raise BlockError(f"block run {name}: an operating point fell back to a transient one, see {log_path}")
+    return name, wd, text, secs
+
+
+def figures(name, text, names):
+    found = dict((k, float(v)) for k, v in FIGURE.findall(text))
+    out = {}
+    for n in names:
+        if n not in found or not math.isfinite(found[n]):
+            raise BlockError(f"block run {name}: no figure {n}")
+        out[n] = found[n]
+    return out
+
+
+def edge(h):
+    return T0 + h * TH
+
+
+def integ_figures(name, path, a0_db, ci_over):
+    """Per-branch charge gains and settling of one integrator's record."""
+    try:
+        t, x, vr = bits.read_wrdata(path, 2)
+    except bits.MeasureError as e:
+        raise BlockError(f"block run {name}: {e}") from e
+    t, x, vr = np.array(t), np.array(x), np.array(vr)
+
+    def x_end(h):                      # X 1 ns before edge h (phase still on, settled)
+        te = edge(h) - 1e-9
+        if te < t[0] or te > t[-1]:
+            raise BlockError(f"block run {name}: edge {h} is outside the record")
+        return float(np.interp(te, t, x))
+
+    a0 = 10 ** (a0_db / 20.0)
+    vref = float(np.mean(vr[(t > edge(6)) & (t < edge(25))]))
+    # the model's leak: X_new = p X + g q; invert for the charge q of each step
+    # (ci_over = (Cs + Cdac)/Ci by design: integ1 0.25 + 0.25, integ2 0.25 + 0.125)
+    ctot = 1.0 + ci_over
+    p = (1.0 + 1.0 / a0) / (1.0 + ctot / a0)
+    g = 1.0 / (1.0 + ctot / a0)
+
+    def q(h):
+        xs, xe = x_end(h), x_end(h + 1)
+        return (xe - p * xs) / g
+
+    # transfers with no change of the bit before them, by branch and bit
+    # (u = 0), the same with the input (S2, Y = 1), and those after a change
+    still = {("A", 1): [17, 21], ("A", 0): [19, 23], ("B", 1): [8, 12], ("B", 0): [10]}
+    s2 = {"A": [29, 31], "B": [28, 30]}
+    changed = {("A", 1): [7, 11], ("A", 0): [9, 13], ("B", 1): [20], ("B", 0): [18, 22]}
+    out = {}
+    for br in ("A", "B"):
+        q1 = np.mean([q(h) for h in still[(br, 1)]])
+        q0 = np.mean([q(h) for h in still[(br, 0)]])
+        q2 = np.mean([q(h) for h in s2[br]])
+        b = (q0 - q1) / (2.0 * vref)
+        d0 = (q0 + q1) / 2.0
+        a = (q2 - q1) / U_S2[name]
+        # the extra step after a change, towards the new bit's DAC step
+        e1 = -(np.mean([q(h) for h in changed[(br, 1)]]) - q1)
+        e0 = np.mean([q(h) for h in changed[(br, 0)]]) - q0
+        out[br] = (a, b, d0, (e1 + e0) / 2.0, e1, e0)
+    # settling: each S1 step, from its edge to 1 ns before the next
+    taus, slopes = [], []
+    for h in range(7, 14):
+        ta, tb = edge(h), edge(h + 1) - 1e-9
+        tg = np.arange(ta, tb, 0.25e-9)
+        xg = np.interp(tg, t, x)
+        xi, xf = x_end(h), x_end(h + 1)
+        step = xf - xi
+        if abs(step) < 1e-3:
+            raise BlockError(f"block run {name}: step {h} is only {step * 1e3:.3f} mV")
+        err = np.abs(xg - xf) / abs(step)
+        above20 = np.nonzero(err > 0.2)[0]
+        above2 = np.nonzero(err > 0.02)[0]
+        if len(above20) == 0 or len(above2) == 0 or above2[-1] <= above20[-1]:
+            raise BlockError(f"block run {name}: step {h} shows no settling edge")
+        t20, t2 = tg[above20[-1]], tg[above2[-1]]
+        taus.append((t2 - t20) / math.log(10.0))
+        # the steepest slope while the output crosses 80 % .. 20 % of its
+        # step (the switching kick at the phase's start is left out)
+        mid = (err[:-1] <= 0.8) & (err[:-1] >= 0.2)
+        if not np.any(mid):
+            raise BlockError(f"block run {name}: step {h} has no point between 80 % and 20 % of its error")
+        slopes.append(float(np.max(np.abs(np.diff(xg))[mid])) / 0.25e-9)
+    return out, vref, float(np.median(taus)), float(np.median(slopes))
+
+
+def cmp_figures(path):
+    """Offset and hysteresis (V) of the comparator's ramp record.
+
+    Decisions at edges 5 .. 204 (100 up from -1 mV, 100 down from +1 mV,
+    20 uV apart). The threshold on each ramp is counted, not searched:
+    every decision below it should be 0 on the way up, so it lies the
+    number of zeros times 20 uV above the start (and the same for the ones
+    on the way down); a decision that is not 0 or 1 fails, and so does a
+    ramp whose ends do not hold both levels. Returns (offset, hysteresis,
+    width): width is the span from the first decision that turned to the
+    last that did not, on the wider ramp (0 for a clean one).
+    """
+    try:
+        t, qv, vd = bits.read_wrdata(path, 2)
+    except bits.MeasureError as e:
+        raise BlockError(f"block run cmp: {e}") from e
+    t, qv, vd = np.array(t), np.array(qv), np.array(vd)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    qs = []
+    for h in range(5, 205):
+        if edge(h) + 488e-9 > t[-1]:
+            raise BlockError("block run cmp: the record ends before the last decision")
+        lev = float(np.interp(edge(h) + 488e-9, t, qv))
+        if 0.3 * vdd < lev < 0.7 * vdd:
+            raise BlockError(f"block run cmp: Q unresolved ({lev:.3f} V) after edge {h}")
+        qs.append(1 if lev > 0.5 * vdd else 0)
+    up, dn = qs[:100], qs[100:]
+    if up[0] != 0 or up[-1] != 1 or dn[0] != 1 or dn[-1] != 0:
+        raise BlockError("block run cmp: Q does not turn inside the +-1 mV ramp")
+    dv = 2e-3 / 100
+    # the threshold lies between the last decision of one level and the first of the other
+    v_up = -1e-3 + (up.count(0) - 0.5) * dv
+    v_dn = 1e-3 - (dn.count(1) - 0.5) * dv
+    w_up = (max(k for k in range(100) if up[k] == 0) - min(k for k in range(100) if up[k] == 1) + 1) * dv
+    w_dn = (max(k for k in range(100) if dn[k] == 1) - min(k for k in range(100) if dn[k] == 0) + 1) * dv
+    return (v_up + v_dn) / 2.0, v_up - v_dn, max(w_up, w_dn, 0.0)
+
+
+def measure(outdir):
+    header = open(os.environ["SIGNOFF_HEADER"]).read()
+    netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = [ex.submit(write_and_run, n, header, netlist, outdir, corner) for n in DECKS]
+        runs = {}
+        for f in futs:
+            name, wd, text, secs = f.result()
+            runs[name] = (wd, text, secs)
+    P, S = {}, {}
+
+    def put(key, val, src):
+        if not math.isfinite(val):
+            raise BlockError(f"{key} is not a number")
+        P[key], S[key] = val, src
+
+    ota = figures("ota", runs["ota"][1], ["ota1_a0_db", "ota2_a0_db"])
+    put("i1_a0_db", ota["ota1_a0_db"], "ota")
+    put("i2_a0_db", ota["ota2_a0_db"], "ota")
+
+    fe = figures("fe", runs["fe"][1], ["fe_gain1", "fe_gain8", "fe_gain64", "fe_out0_uv",
+                                       "fe_pole_hz", "fe_vn1_uv", "fe_vnwide_uv", "fe_vn64_uv"])
+    for k in ("fe_gain1", "fe_gain8", "fe_gain64", "fe_pole_hz", "fe_vn64_uv"):
+        put(k, fe[k], "fe")
+    put("vos_in_uv", fe["fe_out0_uv"] / fe["fe_gain1"], "fe")
+    # AN ESTIMATE: the in-band part stays, everything above 2 kHz folds into
+    # 0..fs/2 as white noise, 2 kHz / 512 kHz of it in band
+    fold = math.sqrt(fe["fe_vn1_uv"] ** 2 + max(fe["fe_vnwide_uv"] ** 2 - fe["fe_vn1_uv"] ** 2, 0.0) / 256.0)
+    put("fe_fold_uv", fold, "fe (estimate from fe_vn1_uv and fe_vnwide_uv)")
+    extra = {"fe_vn1_uv": (fe["fe_vn1_uv"], "fe"), "fe_vnwide_uv": (fe["fe_vnwide_uv"], "fe"),
+             "fe_out0_uv": (fe["fe_out0_uv"], "fe")}
+
+    for name, pfx, ci_over in (("integ1", "i1", 0.25 + 0.25), ("integ2", "i2", 0.25 + 0.125)):
+        br, vref, tau, slope = integ_figures(name, os.path.join(runs[name][0], f"{name}.txt"),
+                                             P[f"{pfx}_a0_db"], ci_over)
+        for b, tag in (("A", "a"), ("B", "b")):
+            a, bb, d0, isi, e1, e0 = br[b]
+            put(f"{pfx}_a_{tag}", a, name)
+            put(f"{pfx}_bp_{tag}", bb, name)
+            put(f"{pfx}_bn_{tag}", bb, name)
+            put(f"{pfx}_dx0_{tag}_mv", d0 * 1e3, name)
+            put(f"{pfx}_isi_{tag}_mv", isi * 1e3, f"{name} (Y = 1: {e1 * 1e3:.4f} mV, Y = 0: {e0 * 1e3:.4f} mV)")
+        beta = DESIGN[f"{pfx}_beta"]
+        put(f"{pfx}_beta", beta, "design (Ci / (Ci + Cs + Cdac + 0.3 pF))")
+        put(f"{pfx}_gbw_mhz", 1.0 / (2 * math.pi * beta * tau) / 1e6, f"{name} (tau {tau * 1e9:.2f} ns)")
+        put(f"{pfx}_slew_vus", slope / 1e6, f"{name} (steepest |dX/dt| from 80 % to 20 % of the step's error: a lower bound of the slew rate when the step does not slew)")
+        put(f"{pfx}_cs_pf", DESIGN[f"{pfx}_cs_pf"], "design")
+        put(f"{pfx}_cdac_pf", DESIGN[f"{pfx}_cdac_pf"], "design")
+        extra[f"{pfx}_vref_v"] = (vref, name)
+        extra[f"{pfx}_tau_ns"] = (tau * 1e9, name)
+        extra[f"{pfx}_a_diff_ppm"] = ((P[f"{pfx}_a_a"] - P[f"{pfx}_a_b"]) / ((P[f"{pfx}_a_a"] + P[f"{pfx}_a_b"]) / 2) * 1e6, name)
+        extra[f"{pfx}_b_diff_ppm"] = ((P[f"{pfx}_bp_a"] - P[f"{pfx}_bp_b"]) / ((P[f"{pfx}_bp_a"] + P[f"{pfx}_bp_b"]) / 2) * 1e6, name)
+    put("vref", (extra["i1_vref_v"][0] + extra["i2_vref_v"][0]) / 2.0, "integ1, integ2 (VREFP - VREFN at the pins)")
+
+    vos, hys, width = cmp_figures(os.path.join(runs["cmp"][0], "cmp.txt"))
+    put("cmp_vos_mv", vos * 1e3, "cmp")
+    put("cmp_hys_mv", hys * 1e3, "cmp")
+    extra["cmp_width_mv"] = (width * 1e3, "cmp")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise BlockError("SIGNOFF_TEMP is not set")
+    put("temp_c", float(temp), "corner")
+    secs = {n: runs[n][2] for n in runs}
+    return P, S, extra, secs

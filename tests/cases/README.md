@@ -4,3 +4,9 @@ Waveform files in ngspice's wrdata layout (time, value pairs), written by
 hand for tests/test_bits.py: one good record with a known answer, and four
 bad ones that the measurement must refuse (a garbled number, a short row,
 time running backwards, an empty file).
+
+Bit files (one 0 or 1 a line, the layout that the model's drive writes),
+written by hand for tests/test_sndr.py, each one the SNDR measurement must
+refuse: a line with a 2 (sndr_bits_garbled.txt), a line with a letter
+(sndr_bits_letter.txt), an empty file (sndr_bits_empty.txt), and eight
+bits, far too few for the 2 kHz band (sndr_bits_short.txt).
