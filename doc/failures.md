@@ -365,3 +365,26 @@ with one device changed, not kept):
   renamed, A1/A2/A3 outputs split at the op-amp), exits 2 when a split
   is missing; the body feeds IB_A1..IB_A3 from the bias block loaded by
   the level shifter (review L9).
+
+## the model's block runs
+
+- **The comparator's decisions near its threshold were noise** (model
+  bench's cmp run, tt, first cut: Q turned back and forth over about 1 mV
+  of a slow ramp). Cause: the deck's default reltol, 1e-3 of 0.9 V, is
+  0.9 mV at the inputs. Fix: reltol 1e-5, vntol 1e-8; the threshold is
+  counted from the decisions on each ramp (clean at tt: one turn each way).
+  The same run through clkgen took 7 minutes; LATCH from a bench pulse, 18 s.
+- **A change of the bit read as branch mismatch** (model bench's integ1
+  run, tt, first schedule: branch B 0.25 % under branch A). Cause: in that
+  schedule the bench's bit changed only before branch A's transfers, and a
+  transfer after a change carries its own extra DAC step; on the schematic
+  the difference was 0.09 %. Fix: a second DAC segment with the changes
+  before branch B's transfers; each branch's gains come from its transfers
+  with no change before them, and the extra step is a parameter of its own
+  (isi). With it the extracted integ1 still shows 0.33 % (Cs) and 0.23 %
+  (Cdac) between the branches: the sndr row's miss at tt (Heitrim: the
+  real-number model, why sndr misses 70 dB).
+- **The mismatch runs' noise terms subtracted to nothing** (model bench,
+  tt): a term taken as a run's noise over the quantisation run's, when both
+  carried the measured branch mismatch, came out negative (noise dithers the
+  folded tones). Fix: the terms run on branches set to their mean.
