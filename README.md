@@ -95,6 +95,12 @@ bits counted from BS and from D[1:0]):
 
     make dc
 
+The real-number model (model/, Heitrim: the real-number model in doc/):
+its parameters measured at a corner by block runs, then its SNDR at gain 1
+with 0.1 % branch mismatch both ways (about 5 minutes a corner):
+
+    make sim B=model C=tt
+
 integ1's layout, drawn by its Magic script (GDS under build/, never
 committed):
 

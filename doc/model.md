@@ -113,20 +113,42 @@ Run: `signoff sim signoff/heitrim.toml model --corner tt` on this branch
 | **opp, every term** | **74.10 dB** | |
 | **sndr_db (worse)** | **64.43 dB** (limit 70) | |
 
-## Why sndr misses 70 dB at tt
+## Figures at the three corners
 
-The branches of the drawn integ1 differ: on its extracted netlist branch A's
-input charge gain is 0.33 % above branch B's and its DAC charge gain 0.23 %
-(integ1 block run, tt). The DAC share folds the shaped noise from near
+Runs: `signoff sim signoff/heitrim.toml model --corner tt`, then
+`--corner ss_cold`, then `--corner ff_hot`, one after the other on this
+branch (the code of the tt run above; wall time 5 min 27 s, 4 min 51 s,
+4 min 35 s; the integ1 block run is the longest, 251 to 309 s).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| integ1 branches, Cs A - B / Cdac A - B | +3302 / +2335 ppm | +2803 / +2175 ppm | +3197 / +2730 ppm |
+| integ2 branches, Cs / Cdac | -639 / -192 ppm | -239 / +18 ppm | -583 / -110 ppm |
+| OTA A0 (integ1) | 63.9 dB | 65.4 dB | 60.2 dB |
+| integ1 GBW (tau) | 19.8 MHz | 15.2 MHz | 20.1 MHz |
+| folded front-end noise (estimate) | 5.68 uV | 4.80 uV | 6.65 uV |
+| quantisation, matched | 97.2 dB | 96.5 dB | 95.4 dB |
+| kT/C alone (estimate) | 78.8 dB | 79.6 dB | 77.8 dB |
+| front end alone (estimate) | 83.1 dB | 84.5 dB | 81.6 dB |
+| measured branches, noise off | 68.1 dB | 70.1 dB | 66.9 dB |
+| hi / opp, every term | 64.43 / 74.10 dB | 64.79 / 76.20 dB | 63.31 / 71.92 dB |
+| **sndr_db** | **64.43 dB** | **64.79 dB** | **63.31 dB** |
+
+## Why sndr misses 70 dB
+
+It misses at every corner (63.3 to 64.8 dB). The branches of the drawn
+integ1 differ: on its extracted netlist branch A's input charge gain is
+0.28 to 0.33 % above branch B's and its DAC charge gain 0.22 to 0.27 %
+(integ1 block run, the three corners). The DAC share folds the shaped noise from near
 fs/2 into band: alone, with noise off, the measured branches leave 68.1 dB,
 already under the row; the row's further 0.1 % in the same direction
 ("hi") takes it to 64.4 dB, while the opposite direction cancels part of
 the layout's difference (74.1 dB). Every other term is inside the
 architecture's budget (quantisation 97 dB, kT/C 79 dB, front end 83 dB).
-The same deck on integ1's schematic (no extraction, earlier schedule of the
-block run, which counted one transfer after a change of the bit on one
-branch only) gave 0.09 % and 0.07 %: most of the difference comes with the
-layout's parasitics. The DAC path changes only together with the
+The same integ1 block run on integ1's schematic instead (no extraction,
+the bias, clkgen and integ2 of the tt run, run by hand outside signoff at
+tt) gives +231 ppm (Cs) and -11 ppm (Cdac): the difference comes with the
+layout's extracted parasitics, not with the schematic. The DAC path changes only together with the
 transistor circuit, so nothing here changes it; the ways out are those of
 the architecture's SNDR budget (branches matched in the layout to well
 under 0.1 %, one DAC pair shared by both branches, or an NTF zero at
