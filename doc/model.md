@@ -140,7 +140,7 @@ It misses at every corner (63.3 to 64.8 dB). The branches of the drawn
 integ1 differ: on its extracted netlist branch A's input charge gain is
 0.28 to 0.33 % above branch B's and its DAC charge gain 0.22 to 0.27 %
 (integ1 block run, the three corners). The DAC share folds the shaped noise from near
-fs/2 into band: alone, with noise off, the measured branches leave 68.1 dB,
+fs/2 into band: at tt, alone and with noise off, the measured branches leave 68.1 dB,
 already under the row; the row's further 0.1 % in the same direction
 ("hi") takes it to 64.4 dB, while the opposite direction cancels part of
 the layout's difference (74.1 dB). Every other term is inside the
