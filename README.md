@@ -135,6 +135,12 @@ Every bench of the whole channel includes it, and `make sim`, `make dc`,
 
     make netlist
 
+The real-number model (model/, Heitrim: the real-number model in doc/):
+its parameters measured at a corner by block runs, then its SNDR at gain 1
+with 0.1 % branch mismatch both ways (about 5 minutes a corner):
+
+    make sim B=model C=tt
+
 integ1's layout, drawn by its Magic script (GDS under build/, never
 committed):
 

@@ -8,3 +8,9 @@ time running backwards, an empty file).
 heitrim_handwritten.spice: the hand-written top that design/heitrim.sch
 replaced, kept for tests/test_netlist.py, which holds the schematic's
 netlist equivalent to it and makes its wrong variants itself.
+
+Bit files (one 0 or 1 a line, the layout that the model's drive writes),
+written by hand for tests/test_sndr.py, each one the SNDR measurement must
+refuse: a line with a 2 (sndr_bits_garbled.txt), a line with a letter
+(sndr_bits_letter.txt), an empty file (sndr_bits_empty.txt), and eight
+bits, far too few for the 2 kHz band (sndr_bits_short.txt).
