@@ -42,7 +42,7 @@ model carries both.
 | kT/C | n_ktc ~ N(0, a_k^2 4kT (Cs + Cdac)/Cs^2) per transfer (both capacitors, both sides, input-referred), seeded. **An estimate**: ngspice gives no clocked circuit's noise | i*_cs_pf, i*_cdac_pf, temp_c |
 | DAC | V_REF = VREFP - VREFN at the pins; each branch's Cdac/Ci for Y = 1 and 0; s isi_k, the extra DAC step of a transfer after a change of the bit (s = +-1 then, 0 otherwise) | vref, i*_bp/bn, i*_isi |
 | comparator | offset and hysteresis as above; Q = 0 in reset | cmp_vos_mv, cmp_hys_mv |
-| clkgen | BS = Q, 1 ns after each edge; a_k caught 10 ns after the fall, b_k and a_k moved on 10 ns after the rise; D[1:0] = {b_k, a_k} on the next rising edge | none |
+| clkgen | BS = Q, 1 ns after each edge; a_k caught 10 ns after the fall, b_k and a_k moved on 19 ns after the rise; D[1:0] = {b_k, a_k} at P1's rise, 10 ns after the next rising edge | none |
 
 Noise is seeded (`+seed=N`, the bench passes SIGNOFF_SEED); `+noise_off`
 turns every source off, `+noise_fe_off` and `+noise_ktc_off` one each.
