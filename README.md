@@ -174,7 +174,9 @@ run).
   means that all that failed stands in `signoff/pending`.
 - ngspice (with the kit under `$PDK_ROOT`), xschem (the top's netlist; it
   needs `$HOME/.xschem`, which `make netlist` makes), Magic (integ1's
-  layout), Python 3 with pytest, make.
+  layout), Icarus Verilog (the model and the trim logic's benches), Yosys,
+  OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (the trim logic's
+  flow), Python 3 with pytest, numpy and matplotlib, make.
 
 ## Layout of the repository
 
@@ -184,15 +186,18 @@ design/    one block a file (SPICE subcircuits), each block's xschem symbol,
 layout/    integ1's Magic script, its Makefile, the layout picture's script
 benches/   plain ngspice decks and the command benches (dc, trim_op, stability)
 rtl/       the trim controller (SystemVerilog)
-tb/        its bench, reset test and the bench's stand-in channel
+tb/        its bench (around the model), reset test, and the stand-in channel
+           that ran the bench before the model landed
+model/     the real-number SystemVerilog model of the channel, one module a block
 flow/      its ORFS configuration, constraints and script
-measure/   the dc bench's bit count, DC error and decision counts; the netlist
+measure/   the dc bench's bit count, DC error and decision counts; the SNDR; the netlist
            comparison of the top against the hand-written top it replaced
            (product code, tested)
 tests/     unit tests; tests/cases the project's own test inputs; tests/faults the planted faults
 signoff/   heitrim.toml, integ1.toml, the locked limits' copy, pending
 crossings/ the crossings' configuration (outside CI)
-doc/       blocks, the review table, design failures, the residual hold by hold,
+doc/       the datasheet, blocks, the model, the review table, design failures,
+           the residual hold by hold,
            the datasheet's plots and their scripts (doc/plots/),
            the crossings, integ1's layout, the second review's cases, the trim logic
 ```
