@@ -10,8 +10,8 @@
 #   make test     the project's own tests alone
 #   make layout   integ1's GDS from layout/integ1.tcl (Magic)
 #   make plotruns the short benches that the datasheet's plots read (trim_op,
-#                 trimdnl with their 30 samples, trimstep, noise) at tt, into
-#                 build/signoff/heitrim (about 10 minutes on 2 cores)
+#                 trimdnl with their 30 samples, trimstep, noise, model) at
+#                 tt, into build/signoff/heitrim (about 15 minutes on 2 cores)
 #   make plots    the datasheet's plots, doc/*.png, from PLOT_OUT (default
 #                 build/signoff/heitrim: a whole `signoff run`, which holds
 #                 the dc bench too); PLOT_RUN names the run in the captions
@@ -104,10 +104,11 @@ flow:
 
 PLOT_OUT ?= build/signoff/heitrim
 PLOT_RUN ?=
-PLOTS    := dc_transfer residual trimstep noise
+PLOTS    := dc_transfer residual trimstep noise spectrum
 
-plotruns: netlist
+plotruns: netlist layout
 	$(SIGNOFF) sim signoff/heitrim.toml trim_op trimstep trimdnl noise --corner tt -j 2 --out build/signoff/heitrim
+	$(SIGNOFF) sim signoff/heitrim.toml model --corner tt --out build/signoff/heitrim  # alone: it runs two ngspice at once itself
 
 # each script fails on a missing input; ONLY=name makes one plot
 plots:

@@ -24,7 +24,9 @@ term of the budget (design review R5) from runs with one source at a time:
     mm_hi, mm_opp     noise off, the measured branches plus 0.1 % each way
 each as the SNDR it leaves (sndr_TAG_db) and as in-band rms at the input
 over the quantisation run's (noise_TAG_uv, negative when the run came out
-quieter). Exits non-zero when a run or a measurement fails.
+quieter). Keeps the worse direction's 2^16 counted bits, one a line, in
+$SIGNOFF_DIR/bits_worst.txt (a note says so), for the datasheet's
+spectrum. Exits non-zero when a run or a measurement fails.
 """
 
 import importlib.util
@@ -58,6 +60,7 @@ N_REC = 1 << 16
 N_START = 1024
 MISMATCH = 1e-3
 V_REF_IN = 0.4            # design value (specification, full scale)
+WORST_BITS = "bits_worst.txt"   # in $SIGNOFF_DIR: the worse direction's counted bits
 
 
 def fail(msg):
@@ -136,9 +139,13 @@ def main():
         "opp": (with_mismatch(P, MISMATCH, -MISMATCH), []),
     }
 
+    kept = {}   # the counted bits of the row's two runs, for the worse one's file
+
     def one(tag):
         p, extra_args = runs[tag]
         b = hook.run_bits(exe, p, wd, tag, N_START + N_REC, amp=AMP, fin=FIN, extra=extra_args)
+        if tag in ("hi", "opp"):
+            kept[tag] = b[N_START:]
         return tag, sndr_m.sndr_bits(b[N_START:], FS, FIN, BAND)
 
     try:
@@ -169,6 +176,16 @@ def main():
     print(f"sndr_opp_db = {res['opp'][0]:.3f}")
     worse, value = sndr_m.worse_of({"hi": res["hi"][0], "opp": res["opp"][0]})
     print(f"note: the worse direction is {worse}")
+    # the worse direction's counted bits, one a line, for the datasheet's
+    # spectrum (doc/plots/spectrum.py); a run's output, never committed
+    kept_path = os.path.join(outdir, WORST_BITS)
+    try:
+        with open(kept_path, "w") as f:
+            f.write("".join(f"{int(x)}\n" for x in kept[worse]))
+    except OSError as e:
+        fail(f"can't write {kept_path}: {e}")
+    print(f"note: kept {len(kept[worse])} bits of {worse} (the worse direction) in {WORST_BITS}: "
+          f"fs {FS:.6g} Hz, input {FIN:g} Hz at {AMP * 1e3:g} mV, band {BAND:g} Hz")
     print(f"sndr_db = {value:.3f}")
     print(f"model_s = {time.time() - t_start:.1f}")
 

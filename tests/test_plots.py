@@ -14,6 +14,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -23,9 +24,11 @@ import dc_transfer  # noqa: E402
 import noise  # noqa: E402
 import residual  # noqa: E402
 import runlib  # noqa: E402
+import spectrum  # noqa: E402
 import trimstep  # noqa: E402
 
 CASE_DC = os.path.join(ROOT, "tests", "cases", "plots_dc")
+CASE_MODEL = os.path.join(ROOT, "tests", "cases", "plots_model")
 
 
 def run_plot(script, out_dir, png):
@@ -259,3 +262,92 @@ def test_noise_missing_or_garbled_file_fails(tmp_path):
     p.write_text(p.read_text().replace("e-07", "e-0x", 1))
     r = run_plot("noise.py", tmp_path / "g", tmp_path / "n.png")
     assert r.returncode == 1 and "not a number" in r.stderr
+
+
+# ---- model spectrum ----------------------------------------------------------
+
+def test_spectrum_scale_known_tone():
+    # a bin-centred sine of half full scale reads -6.02 dBFS in its bin;
+    # twice the amplitude would read 0, so a factor of 2 is caught
+    n = 4096
+    k = np.arange(n)
+    y = 0.5 * np.sin(2 * np.pi * 64 * k / n) + 0.25
+    kk, db = spectrum.psd_dbfs(y)
+    assert int(kk[np.argmax(db)]) == 64
+    assert db[64] == pytest.approx(-6.02, abs=0.01)
+    assert db[0] < -200                       # the mean is taken out, as in measure/sndr.py
+
+
+def test_spectrum_case_reads_and_plots(tmp_path):
+    r = spectrum.read_run(os.path.join(CASE_MODEL, "spec", "model", "tt"))
+    assert r["n"] == 16384 and r["direction"] == "hi"
+    assert (r["fs"], r["fin"], r["amp_mv"], r["band"]) == (1.024e6, 500.0, 100.0, 2000.0)
+    # the made-up modulator's tone: 0.25 of full scale, -12.04 dBFS
+    _, sig, _, _ = spectrum.sndr_m.sndr_bits(r["bits"], r["fs"], r["fin"], r["band"])
+    assert sig == pytest.approx(-12.04, abs=0.1)
+    res = run_plot("spectrum.py", CASE_MODEL, tmp_path / "sp.png")
+    assert res.returncode == 0, res.stderr
+    assert png_ok(tmp_path / "sp.png")
+
+
+def copy_model(tmp_path):
+    dst = tmp_path / "out"
+    shutil.copytree(CASE_MODEL, dst)
+    return dst, dst / "spec" / "model" / "tt"
+
+
+def edit_log(run, old, new):
+    text = (run / "command.log").read_text()
+    assert old in text
+    (run / "command.log").write_text(text.replace(old, new))
+
+
+def test_spectrum_missing_bits_fails(tmp_path):
+    out, run = copy_model(tmp_path)
+    os.remove(run / "bits_worst.txt")
+    res = run_plot("spectrum.py", out, tmp_path / "sp.png")
+    assert res.returncode == 1 and "bits_worst.txt" in res.stderr
+    assert not (tmp_path / "sp.png").exists()
+
+
+def test_spectrum_garbled_or_short_bits_fail(tmp_path):
+    out, run = copy_model(tmp_path)
+    lines = (run / "bits_worst.txt").read_text().split("\n")
+    lines[100] = "2"
+    (run / "bits_worst.txt").write_text("\n".join(lines))
+    res = run_plot("spectrum.py", out, tmp_path / "sp.png")
+    assert res.returncode == 1 and "not a bit" in res.stderr
+    (run / "bits_worst.txt").write_text("\n".join(["0", "1"] * 4000) + "\n")
+    res = run_plot("spectrum.py", out, tmp_path / "sp.png")
+    assert res.returncode == 1 and "the note says 16384" in res.stderr
+
+
+def test_spectrum_sndr_not_the_logs_fails(tmp_path):
+    out, run = copy_model(tmp_path)
+    r = spectrum.read_run(str(run))
+    edit_log(run, f"sndr_db = {r['sndr_db']:.3f}", f"sndr_db = {r['sndr_db'] - 3:.3f}")
+    edit_log(run, f"sndr_hi_db = {r['sndr_db']:.3f}", f"sndr_hi_db = {r['sndr_db'] - 3:.3f}")
+    res = run_plot("spectrum.py", out, tmp_path / "sp.png")
+    assert res.returncode == 1 and "the file's SNDR" in res.stderr
+
+
+def test_spectrum_log_lines_missing_or_inconsistent_fail(tmp_path):
+    out, run = copy_model(tmp_path)
+    edit_log(run, "note: the worse direction is hi", "note: the worse direction is opp")
+    res = run_plot("spectrum.py", out, tmp_path / "sp.png")
+    assert res.returncode == 1 and "worse direction is opp" in res.stderr
+    out, run = copy_model(tmp_path / "b")
+    edit_log(run, "note: kept", "note: dropped")
+    res = run_plot("spectrum.py", out, tmp_path / "sp.png")
+    assert res.returncode == 1 and "no note of the kept bits" in res.stderr
+    out, run = copy_model(tmp_path / "c")
+    text = "\n".join(ln for ln in (run / "command.log").read_text().split("\n")
+                     if not ln.startswith("sndr_db"))
+    (run / "command.log").write_text(text)
+    res = run_plot("spectrum.py", out, tmp_path / "sp.png")
+    assert res.returncode == 1 and "sndr_db" in res.stderr
+
+
+def test_spectrum_no_model_run_fails(tmp_path):
+    res = run_plot("spectrum.py", CASE_DC, tmp_path / "sp.png")
+    assert res.returncode == 1 and "no runs of model" in res.stderr

@@ -109,6 +109,13 @@ signoff output folder, its run named in the picture's caption:
   LSB 47.73 to 52.30 uV, worst |DNL| 0.481 LSB (sample 16).
 - doc/noise.png: the front end's input-referred noise density at gain 64
   at tt (.noise, continuous time, no kT/C): 2.47 uV from 1 Hz to 2 kHz.
+- doc/spectrum.png: the spectrum of BS from the real-number model's worse
+  SNDR run at tt (gain 1, 100 mV at 500 Hz, 2^16 bits, Hann, dBFS per bin
+  from 10 Hz to 512 kHz, the 2 kHz band marked): SNDR 65.19 dB (direction
+  hi), in-band floor near -100 dBFS per bin, the input's image near
+  fs/2 - fin; from `signoff sim signoff/heitrim.toml model --corner tt
+  --out build/signoff/heitrim` on commit 2343159 with the bench's kept
+  bits (5 min 21 s), then `python3 doc/plots/spectrum.py`.
 
 These three came from `make plotruns` (signoff sim of trim_op, trimstep,
 trimdnl and noise at tt on 2 cores, 939 s) on commit cfaa926, then `make

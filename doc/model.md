@@ -113,6 +113,21 @@ Run: `signoff sim signoff/heitrim.toml model --corner tt` on this branch
 | **opp, every term** | **74.10 dB** | |
 | **sndr_db (worse)** | **64.43 dB** (limit 70) | |
 
+## The spectrum
+
+The bench keeps the worse direction's 2^16 counted bits, one a line, in its
+run folder (bits_worst.txt; a note line names it, the direction, fs, the
+input and the band). doc/plots/spectrum.py draws their spectrum (the
+datasheet's model spectrum) with measure/sndr.py's window and scale, and
+measures the SNDR again from the file: it must be the log's sndr_db within
+0.01 dB. Run: `signoff sim signoff/heitrim.toml model --corner tt --out
+build/signoff/heitrim` on the commit after "Model's clkgen: D at P1's rise,
+as the circuit now" (5 min 21 s): sndr_hi_db 65.19, sndr_opp_db 72.92,
+sndr_db 65.19 dB (hi; limit 70). Its in-band floor is flat, near -100 dBFS
+per bin, not shaped: the branch mismatch folds the shaped noise from near
+fs/2 into band, as the budget's terms above say; the input's image stands
+near fs/2 - fin. The table above is of an earlier commit (64.43 dB).
+
 ## Figures at the three corners
 
 Runs: `signoff sim signoff/heitrim.toml model --corner tt`, then
