@@ -318,9 +318,23 @@ array set TOPN {a TAP A TAP b TBP B TBP p SUMP c TAN C TAN d TBN D TBN n SUMN}
 array set BOTN {a BAP A RAP b BBP B RBP p OUTP c BAN C RAN d BBN D RBN n OUTN}
 array set SIDE {1 P 3 P 6 P 8 P 2 N 4 N 5 N 7 N}
 # track order: bottom plates (m2) left of the column, k = 0 at the plate;
-# top plates (m4) right of it, the summing node between the two branches
-proc m2tracks {s} { return [list BA$s RA$s OUT$s BB$s RB$s] }
-proc m4tracks {s} { return [list TA$s SUM$s TB$s] }
+# top plates (m4) right of it. The output's track (m2) and the summing
+# node's (m4) stand outermost, so that across a channel the two tracks
+# nearest each other belong to no branch.
+# Columns 1 to 4 put branch A's tracks next to the plates, their mirrors 5
+# to 8 branch B's (same units, A and B swapped): each branch's tracks see
+# the same plates at the same distances, so the wiring capacitance that
+# adds to a branch's Cs or Cdac (its plates' nets coupled, or a top plate
+# coupled to the other branch's bottom plates) is the same for A and B
+# (Design failures, integ1's branches after extraction).
+proc m2tracks {s i} {
+    if {$i <= 4} { return [list BA$s RA$s BB$s RB$s OUT$s] }
+    return [list BB$s RB$s BA$s RA$s OUT$s]
+}
+proc m4tracks {s i} {
+    if {$i <= 4} { return [list TA$s TB$s SUM$s] }
+    return [list TB$s TA$s SUM$s]
+}
 proc m2x {i k} { global XL; return [expr {$XL($i) - 0.85 - $k*1.0}] }
 proc m4x {i k} { global XR; return [expr {$XR($i) + 1.6 + $k*1.6}] }
 
@@ -356,12 +370,12 @@ for {set i 0} {$i <= 9} {incr i} {
         set s $SIDE($i)
         lappend UNITS [list $i $j $u]
         # bottom plate: m3 stub left to its m2 track, via2
-        set k [lsearch [m2tracks $s] $BOTN($u)]
+        set k [lsearch [m2tracks $s $i] $BOTN($u)]
         set xt [m2x $i $k]
         R m3 [expr {$xt-0.25}] [expr {$yc-1.3}] [expr {$XL($i)+0.5}] [expr {$yc-0.7}]
         v2 $xt [expr {$yc-1.0}]
         # top plate: via4 up, m5 stub right to its m4 track, via4
-        set k [lsearch [m4tracks $s] $TOPN($u)]
+        set k [lsearch [m4tracks $s $i] $TOPN($u)]
         set xt [m4x $i $k]
         v4 [expr {$XR($i)-1.3}] [expr {$yc+1.5}]
         R m5 [expr {$XR($i)-2.1}] [expr {$yc+0.7}] [expr {$xt+0.8}] [expr {$yc+2.3}]
@@ -373,6 +387,15 @@ R m3 [expr {$XL(0)-2.6}] [expr {$YB(0)-2.6}] [expr {$XR(9)+2.6}] [expr {$YB(0)-1
 R m3 [expr {$XL(0)-2.6}] [expr {$YTOP+1.6}] [expr {$XR(9)+2.6}] [expr {$YTOP+2.6}]
 R m3 [expr {$XL(0)-2.6}] [expr {$YB(0)-2.6}] [expr {$XL(0)-1.6}] [expr {$YTOP+2.6}]
 R m3 [expr {$XR(9)+1.6}] [expr {$YB(0)-2.6}] [expr {$XR(9)+2.6}] [expr {$YTOP+2.6}]
+# shields: a VSS wire (m3, 0.6 wide) down the middle of each channel
+# between two core columns, from the ring below to the ring above, between
+# one column's top-plate tracks (m4) and the next column's bottom-plate
+# tracks (m2), so that no branch's top plate couples to a neighbour's
+# bottom plates
+for {set i 2} {$i <= 8} {incr i} {
+    set xs [expr {$XR([expr {$i-1}]) + 6.05}]
+    vw m3 $xs [expr {$YB(0)-2.6}] [expr {$YTOP+2.6}] 0.6
+}
 # the ring to the VSS spine
 set yr [expr {$YB(3) + $PW/2.0}]
 hw m3 [expr {$XR(9)+2.1}] [expr {$XVSS+0.6}] $yr 1.0
@@ -394,7 +417,7 @@ foreach n $T2NETS { bus t2.$n 4 [expr {$YT2 + 1.5*$k}] $XMIN $XMAX; incr k }
 for {set i 1} {$i <= 8} {incr i} {
     set s $SIDE($i)
     set k 0
-    foreach n [m2tracks $s] {
+    foreach n [m2tracks $s $i] {
         set xt [m2x $i $k]
         if {[string match OUT* $n]} {
             # Ci's bottom plate: up to the OTA's output bus in T2
@@ -407,7 +430,7 @@ for {set i 1} {$i <= 8} {incr i} {
         incr k
     }
     set k 0
-    foreach n [m4tracks $s] {
+    foreach n [m4tracks $s $i] {
         set xt [m4x $i $k]
         vw m4 $xt $YB(1) [expr {$busy(m5.$n)+0.6}] 1.2
         v4 $xt $busy(m5.$n)
