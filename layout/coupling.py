@@ -17,8 +17,10 @@ the summing node in that transfer:
                      (each steps once per transfer, in opposite senses)
 and the same four with the other side's bottom plates, whose step has the
 opposite sign (differential input). Cdac the same with the DAC plates R.
-X is the branch, Y the other one, S the side. The output's couplings (to
-Ci) are common to both branches and are not in the sums.
+X is the branch, Y the other one, S the side. A top plate's coupling to
+the output, C(T_XS, OUT_S) - C(T_XS, OUT_O), stands in parallel with Ci in
+the branch's own transfer only, so it lowers that branch's gains by its
+share of Ci (8 pF): printed as "feedback", apart from the sums.
 
 Prints each term per branch and side, the sums in fF, and the branches'
 difference A - B averaged over the sides, in fF and in % of the nominal
@@ -30,6 +32,7 @@ import sys
 from collections import defaultdict
 
 NOMINAL_FF = 2000.0          # Cs and Cdac: four 500 fF units each
+CI_FF = 8000.0               # Ci: sixteen 500 fF units
 UNITS = {"": 1e15, "f": 1.0, "p": 1e3, "n": 1e6, "a": 1e-3, "u": 1e9}
 
 
@@ -63,7 +66,7 @@ def read_couplings(path):
 
 def branch_sums(caps, nets):
     """{(branch, side): {'Cs': (terms, sum), 'Cdac': (terms, sum)}}"""
-    need = {f"{k}{x}{s}" for k in "tbr" for x in "ab" for s in "pn"} | {"sump", "sumn"}
+    need = {f"{k}{x}{s}" for k in "tbr" for x in "ab" for s in "pn"} | {"sump", "sumn", "outp", "outn"}
     missing = sorted(need - nets)
     if missing:
         raise ValueError(f"nets missing from the netlist: {' '.join(missing)}")
@@ -85,6 +88,8 @@ def branch_sums(caps, nets):
                     f"{sm}-{k}{y}{o}": c(sm, f"{k}{y}{o}"),
                 }
                 row[name] = (terms, sum(terms.values()))
+            terms = {f"{t}-out{s}": c(t, f"out{s}"), f"{t}-out{o}": -c(t, f"out{o}")}
+            row["feedback"] = (terms, sum(terms.values()))
             out[(x, s)] = row
     return out
 
@@ -101,10 +106,12 @@ def main(argv):
     for (x, s), row in sums.items():
         for name, (terms, total) in row.items():
             parts = "  ".join(f"{k} {v:+.2f}" for k, v in terms.items())
-            print(f"branch {x.upper()} side {s.upper()} {name:4s} sum {total:+7.2f} fF  ({parts})")
+            print(f"branch {x.upper()} side {s.upper()} {name:8s} sum {total:+7.2f} fF  ({parts})")
     for name in ("Cs", "Cdac"):
         d = sum(sums[("a", s)][name][1] - sums[("b", s)][name][1] for s in "pn") / 2
         print(f"A-B {name:4s} {d:+.2f} fF  {100 * d / NOMINAL_FF:+.3f} %")
+    d = sum(sums[("a", s)]["feedback"][1] - sums[("b", s)]["feedback"][1] for s in "pn") / 2
+    print(f"A-B feedback {d:+.2f} fF  {100 * d / CI_FF:+.3f} % of Ci (lowers A's gains by as much)")
     return 0
 
 

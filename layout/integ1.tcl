@@ -285,22 +285,34 @@ set XMIN -24.0                      ;# left edge: port labels of the buses
 set XMAX [expr {$XR(9) + 1.2}]      ;# right end of the buses
 
 # spines (m5, vertical): signals at the left, supplies at the right
-array set SPX {P1 -8.0 P1B -11.2 P2 -14.4 P2B -17.6 VCM -20.8}
+# The phases' wires (spines, B1, B2, T2) are ordered so that P1's and
+# P2's have like neighbours (VCM between the spines and the T2 groups, each
+# group the other's mirror, a bit line of each branch beside P1B and P2B in
+# B1, P1 and P2 each between a bit line and the other in B2, the bit
+# lines of each branch side by side, a free track between them and the
+# references): an edge of one
+# phase couples into the other's wire, and a glitch on a switch's gate as
+# it opens moves charge in its branch only (Design failures, integ1's
+# branches after extraction).
+array set SPX {P1B -8.0 P1 -11.2 VCM -14.4 P2 -17.6 P2B -20.8}
 set XVSS [expr {$XR(9) + 5.5}]
 set XVDD [expr {$XR(9) + 10.5}]
 
 # bus y positions
 set YB1 [expr {-3.6}]               ;# B1: top bus, then down by 1 um
-set B1NETS {BAP RAP BBP RBP BAN RAN BBN RBN P1B P2B DAPB DANB DBPB DBNB}
+set B1NETS {BAP RAP BBP RBP BAN RAN BBN RBN DAPB P1B P2B DBPB DANB DBNB}
 set YPB [expr {-28.4}]              ;# bottom bank: PMOS bottom edge
 set YB2 [expr {$YPB - 9.0}]         ;# B2: top bus, then down by 1 um
-set B2NETS {VCM VIP VIN VREFP VREFN P1 P2 DAP DAN DBP DBN}
+set B2NETS {VCM VIP VIN VREFP VREFN - DAN DAP P1 P2 DBP DBN}
 set Y5 [expr {$YTOP + 2.6 + 2.4}]   ;# m5 top-plate buses, 3.2 apart
 set M5NETS {TAP TBP TAN TBN SUMP SUMN}
 set YPT [expr {$Y5 + 5*3.2 + 0.8 + 1.5 + 8.1}]  ;# top bank PMOS bottom edge
 set YT2 [expr {$YPT + 12.9}]        ;# T2: bottom bus, then up by 1.5 um
-set T2NETS {VCM OUTP OUTN P1 P1B P2 P2B P1E P1EB P2E P2EB RST RSTB}
-set YT2TOP [expr {$YT2 + 18.25}]
+# T2: the P1 group and the P2 group with VCM between them, and a free
+# track ("-") below the P1 group as there is none above the P2 group; each
+# gate's bus below its complement's (the two wires share an x)
+set T2NETS {OUTP OUTN RST RSTB - P1 P1B P1E P1EB VCM P2E P2EB P2 P2B}
+set YT2TOP [expr {$YT2 + 1.5*([llength $T2NETS]-1) + 0.25}]
 
 # ================================================================ MIM array
 # Core 8 x 8 in common centroid, each column and its point mirror
@@ -408,11 +420,11 @@ foreach n $B1NETS {
     bus b1.$n 3 [expr {$YB1 - $k}] $x1 $XMAX; incr k
 }
 set k 0
-foreach n $B2NETS { bus b2.$n 3 [expr {$YB2 - $k}] $XMIN $XMAX; incr k }
+foreach n $B2NETS { if {$n ne "-"} { bus b2.$n 3 [expr {$YB2 - $k}] $XMIN $XMAX }; incr k }
 set k 0
 foreach n $M5NETS { bus m5.$n 5 [expr {$Y5 + 3.2*$k}] [expr {$XL(0)-1.0}] [expr {$XR(9)+1.0}] 1.6; incr k }
 set k 0
-foreach n $T2NETS { bus t2.$n 4 [expr {$YT2 + 1.5*$k}] $XMIN $XMAX; incr k }
+foreach n $T2NETS { if {$n ne "-"} { bus t2.$n 4 [expr {$YT2 + 1.5*$k}] $XMIN $XMAX }; incr k }
 
 for {set i 1} {$i <= 8} {incr i} {
     set s $SIDE($i)
