@@ -286,8 +286,8 @@ set XMAX [expr {$XR(9) + 1.2}]      ;# right end of the buses
 
 # spines (m5, vertical): signals at the left, supplies at the right
 # The phases' wires (spines, B1, B2, T2) are ordered so that P1's and
-# P2's have like neighbours (VCM between the spines and the T2 groups, each
-# group the other's mirror, a bit line of each branch beside P1B and P2B in
+# P2's have like neighbours (VCM between the spines; in T2 a VSS shield and VCM, each
+# group in the same order, a bit line of each branch beside P1B and P2B in
 # B1, P1 and P2 each between a bit line and the other in B2, the bit
 # lines of each branch side by side, a free track between them and the
 # references): an edge of one
@@ -308,10 +308,10 @@ set Y5 [expr {$YTOP + 2.6 + 2.4}]   ;# m5 top-plate buses, 3.2 apart
 set M5NETS {TAP TBP TAN TBN SUMP SUMN}
 set YPT [expr {$Y5 + 5*3.2 + 0.8 + 1.5 + 8.1}]  ;# top bank PMOS bottom edge
 set YT2 [expr {$YPT + 12.9}]        ;# T2: bottom bus, then up by 1.5 um
-# T2: the P1 group and the P2 group with VCM between them, and a free
-# track ("-") below the P1 group as there is none above the P2 group; each
+# T2: the P1 group and the P2 group in the same order, the first above a
+# VSS track (a shield from the reset gates), the second above VCM; each
 # gate's bus below its complement's (the two wires share an x)
-set T2NETS {OUTP OUTN RST RSTB - P1 P1B P1E P1EB VCM P2E P2EB P2 P2B}
+set T2NETS {OUTP OUTN RST RSTB VSS P1 P1B P1E P1EB VCM P2 P2B P2E P2EB}
 set YT2TOP [expr {$YT2 + 1.5*([llength $T2NETS]-1) + 0.25}]
 
 # ================================================================ MIM array
@@ -424,7 +424,17 @@ foreach n $B2NETS { if {$n ne "-"} { bus b2.$n 3 [expr {$YB2 - $k}] $XMIN $XMAX 
 set k 0
 foreach n $M5NETS { bus m5.$n 5 [expr {$Y5 + 3.2*$k}] [expr {$XL(0)-1.0}] [expr {$XR(9)+1.0}] 1.6; incr k }
 set k 0
-foreach n $T2NETS { if {$n ne "-"} { bus t2.$n 4 [expr {$YT2 + 1.5*$k}] $XMIN $XMAX }; incr k }
+foreach n $T2NETS {
+    if {$n eq "VSS"} {
+        # the shield: to the VSS spine at the right
+        set y [expr {$YT2 + 1.5*$k}]
+        hw m4 $XMIN [expr {$XVSS+0.6}] $y 0.5
+        vstack $XVSS $y 4 5
+    } else {
+        bus t2.$n 4 [expr {$YT2 + 1.5*$k}] $XMIN $XMAX
+    }
+    incr k
+}
 
 for {set i 1} {$i <= 8} {incr i} {
     set s $SIDE($i)
