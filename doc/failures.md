@@ -440,3 +440,37 @@ with one device changed, not kept):
   tt): a term taken as a run's noise over the quantisation run's, when both
   carried the measured branch mismatch, came out negative (noise dithers the
   folded tones). Fix: the terms run on branches set to their mean.
+
+## integ1's branches after extraction
+
+- **Branch A's charge gains above branch B's on the extracted integ1**
+  (model bench's integ1 block run, tt, commit c5abd72: Cs A - B = +3302
+  ppm, Cdac +2335 ppm; on the schematic +231 and -11 ppm; sndr_db 64.43 dB
+  against the 70 dB row; Heitrim: the real-number model, why sndr misses
+  70 dB). Two causes in the routing, both seen in the extracted netlist
+  (`signoff extract signoff/integ1.toml integ1`):
+  1. *The array's tracks.* Every column ran branch A's bottom-plate tracks
+     next to its plates and branch B's farther out, and across each channel
+     branch B's top-plate track (met4) stood 2.2 um from the next column's
+     branch-B DAC track (met2). The coupling sums (layout/coupling.py) gave
+     A - B = +3.04 fF on Cs (+0.152 % of 2 pF), +6.29 fF on Cdac
+     (+0.315 %) and +4.00 fF on the top plates' feedback to the outputs
+     (+0.050 % of Ci). Fix: columns 5 to 8 (the mirrors of 1 to 4, the same
+     units) put branch B's tracks next to the plates; the output's and the
+     summing node's tracks outermost; a VSS shield (met3) down each channel.
+     Coupling sums after it: +0.14 fF (+0.007 %), +0.22 fF (+0.011 %) and
+     -0.18 fF (-0.002 %). Model run on that layout (commit ba33f90, tt):
+     Cs +1556 ppm, Cdac -114 ppm, sndr_db 70.83 dB: Cdac matched, Cs not.
+  2. *The phases' wires.* P2's spine and T2 bus lay beside P1B's (35.7 fF;
+     P1 to P2B 0.4 fF), P1EB's T2 bus beside P2E's (17.0 fF), and in T2 the
+     P1 group sat 3 um from RSTB (9.3 fF, P2 0.5 fF). An edge of one phase
+     then glitches the other phase's switch gates as they open, in one
+     branch only, and that moves charge in that branch's transfer: not in
+     the coupling sums, which hold the plates' nets. First fix (commit
+     e8ad956: spines P1B P1 VCM P2 P2B, B1 and B2 with like neighbours of
+     P1B/P2B and P1/P2, T2 groups on either side of VCM): Cs +479, Cdac
+     +475 ppm, sndr_db 70.86 dB (tt). Fix: T2 holds the P1 group and the
+     P2 group in the same order, P1's above a VSS shield track, P2's above
+     VCM; no phase wire of one phase beside one of the other but P1-P2
+     (B2) and P1B-P2B (B1), each one capacitor between the two.
+     Model run on it: RESULT3.

@@ -10,6 +10,8 @@ generator or router beyond the script's few drawing procedures.
     make -C layout                          # writes build/layout/integ1.gds
     make -C layout drc                      # the same, with Magic's full DRC
     klayout -zz -r layout/integ1_png.py     # doc/integ1_layout.png
+    signoff extract signoff/integ1.toml integ1   # build/extracted/integ1.spice
+    make -C layout coupling                 # the branches' coupling sums of it
 
 ![integ1 layout](integ1_layout.png)
 
@@ -21,16 +23,16 @@ up:
 
 | Band | Contents |
 |---|---|
-| bus B2 (met3) | VIP VIN VCM VREFP VREFN, the NMOS gates P1 P2 DAP DAN DBP DBN |
+| bus B2 (met3) | VCM VIP VIN VREFP VREFN, a free track, the NMOS gates DAN DAP P1 P2 DBP DBN |
 | bottom switch bank | the 20 bottom-plate switches, a group of five (input, Cs to VCM, Cdac to VCM, to VREFP, to VREFN) per branch and side, under columns 1, 2, 7 and 8; ptap rail below, ntap rail and nwell above |
-| bus B1 (met3) | the eight bottom-plate nets, the PMOS gates P1B P2B DAPB DANB DBPB DBNB |
+| bus B1 (met3) | the eight bottom-plate nets, the PMOS gates DAPB P1B P2B DBPB DANB DBNB |
 | MIM array | 10 x 10 units of 15.65 x 15.65 um (500 fF), the outer ring dummies; channels between columns carry each column's bottom-plate tracks (met2, left of it) and top-plate tracks (met4, right of it) |
 | top-plate buses (met5) | TAP TBP TAN TBN SUMP SUMN, 1.6 um wide |
 | top switch bank | top plates to VCM (early phases) and to the summing nodes, Ci's and the outputs' reset switches, over columns 0, 1, 8 and 9 |
-| bus T2 (met4) | VCM OUTP OUTN P1 P1B P2 P2B P1E P1EB P2E P2EB RST RSTB |
+| bus T2 (met4) | OUTP OUTN RST RSTB, a VSS shield, P1 P1B P1E P1EB, VCM, P2 P2B P2E P2EB |
 | OTA (middle), CMFB (right) | the OTA with its three guard rings and RBN, RBP; the 17 CMFB switches, their bus C1 (met4) and Cc, Cr above it |
 
-P1, P1B, P2, P2B and VCM run between the two sections on met5 spines at
+P1B, P1, VCM, P2 and P2B run between the two sections on met5 spines at
 the left; VSS and VDD on met5 spines at the right. Every port is labelled
 on metal in the top cell (buses' left ends, the spines, the IB lane).
 
@@ -77,6 +79,31 @@ in a third ring (ptap). The rows carry no transistor dummies (LVS drops
 only dummies whose every terminal is on one net; see Design failures,
 integ1 layout).
 
+**Routing of the branches.** A wire's capacitance changes a branch's
+charge gain only where it adds to the branch's own capacitor (between the
+nets of its two plates, or from its bottom plate to the summing node) or
+acts against it (its top plate to the other branch's bottom plates); the
+rest is to nodes held in both phases (layout/coupling.py gives the terms).
+So the routing gives both branches the same wiring:
+
+- Each column's tracks: bottom plates on met2 left of it, top plates on
+  met4 right of it. Columns 1 to 4 put branch A's tracks next to the plates
+  (met2 BA RA BB RB OUT, met4 TA TB SUM), their mirrors 5 to 8 branch B's
+  (BB RB BA RA OUT, TB TA SUM): a column and its mirror hold the same units,
+  so each branch's track sees the same plates at the same distance.
+- The output's and the summing node's tracks stand outermost, and a VSS
+  wire (met3, 0.6 um, tied to the dummies' ring at both ends) runs down the
+  middle of each channel between two core columns: across a channel no
+  branch's top plate sees a neighbour's bottom-plate track.
+- The phases' wires have like neighbours: the spines P1B P1 VCM P2 P2B; in
+  T2 the P1 group (P1 P1B P1E P1EB) over a VSS shield track and the P2
+  group in the same order over VCM; in B1 DAPB P1B P2B DBPB; in B2 DAN DAP
+  P1 P2 DBP DBN. No wire of one phase runs beside one of the other but P1
+  and P2 (B2) and P1B and P2B (B1), each a single capacitor between the
+  two. Before, an edge of P2 coupled 35.7 fF into P1B (P1 into P2B 0.4 fF)
+  and P1 9.3 fF into RSTB (P2 0.5 fF): a glitch on one branch's switches
+  as they open (Design failures, integ1's branches after extraction).
+
 **Switches.** Each transmission gate puts its PMOS strips over its NMOS
 strips on one 0.69 um pitch, joined by met1, strapped on met2 between the
 devices; the branches' switches of each kind are identical cells.
@@ -122,6 +149,18 @@ folding nodes 40 and 38 fF.
   about 21.7 fF per 500 fF unit (4.3 %), seen as 87 fF between each Cs
   (or Cdac) group's plates and 178 fF across each Ci. It scales every
   capacitor alike, so the ratios hold; settling carries it.
+- The branches' coupling sums (`make -C layout coupling`, after `signoff
+  extract signoff/integ1.toml integ1`; the terms in layout/coupling.py),
+  A - B averaged over the two sides:
+
+  | Layout | Cs | Cdac | top plates to the outputs (share of Ci) |
+  |---|---|---|---|
+  | before (commit c5abd72) | +3.04 fF (+0.152 %) | +6.29 fF (+0.315 %) | +4.00 fF (+0.050 %) |
+  | now | +0.14 fF (+0.007 %) | +0.22 fF (+0.011 %) | -0.18 fF (-0.002 %) |
+
+  They hold the plates' nets only; the phases' wires act through the
+  switches (the routing above) and show in the model bench's integ1 run:
+  RESULTLINE
 - The resistors RBN and RBP are extracted as the kit's
   sky130_fd_pr__res_high_po_0p35, whose model gives about 13 % more
   resistance at 0.35 um than the schematic's sky130_fd_pr__res_high_po
