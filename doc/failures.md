@@ -473,4 +473,14 @@ with one device changed, not kept):
      P2 group in the same order, P1's above a VSS shield track, P2's above
      VCM; no phase wire of one phase beside one of the other but P1-P2
      (B2) and P1B-P2B (B1), each one capacitor between the two.
-     Model run on it: RESULT3.
+     Model run on it (`signoff sim signoff/heitrim.toml model --corner
+     tt`, the layout of commit 85297b3): Cs A - B +547 ppm, Cdac +261 ppm,
+     sndr_db 72.18 dB (hi 72.53, opp 72.18; the branches alone with noise
+     off 95.86 dB). Under the row at tt, but not under the aim of 0.03 % on
+     Cs: the schematic alone gives +231 ppm (Cs) and -11 ppm (Cdac), so the
+     layout still adds about +316 and +272 ppm, and what sets them is not
+     found (the coupling sums give +70 ppm on Cs and +110 on Cdac; the
+     phase wires left with unlike neighbours couple 1.7 fF or less; the
+     bottom plate of branch A side P has 16 fF more to VSS than the other
+     three, which bottom-plate sampling should not see). ss_cold and
+     ff_hot not run on this layout.

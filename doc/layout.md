@@ -160,7 +160,10 @@ folding nodes 40 and 38 fF.
 
   They hold the plates' nets only; the phases' wires act through the
   switches (the routing above) and show in the model bench's integ1 run:
-  RESULTLINE
+  `signoff sim signoff/heitrim.toml model --corner tt` gave Cs A - B
+  +3302 ppm and Cdac +2335 ppm before (sndr_db 64.43 dB), +1556 / -114 ppm
+  with the tracks alone redrawn (70.83 dB), and +547 / +261 ppm with the
+  phases' wires too (72.18 dB); ss_cold and ff_hot not run on the redraw.
 - The resistors RBN and RBP are extracted as the kit's
   sky130_fd_pr__res_high_po_0p35, whose model gives about 13 % more
   resistance at 0.35 um than the schematic's sky130_fd_pr__res_high_po
