@@ -17,8 +17,9 @@ generator or router beyond the script's few drawing procedures.
 
 ## Floorplan
 
-0.099 mm^2 (signoff's figure integ1.area_um2 = 99090,
-from `signoff run signoff/integ1.toml --only drc,lvs,pex`). From the bottom
+0.0998 mm^2 (signoff's figure integ1.area_um2 = 99820, from `signoff run
+signoff/integ1.toml` on commit c94afc8, after the branches' redraw; 99090
+before it). From the bottom
 up:
 
 | Band | Contents |
@@ -119,6 +120,11 @@ makes LVS fail: "XCSAP_0 is cap_mim_m3_1 area=979.69 in the schematic and
 area=489.85 in the layout" (`signoff extract` on a patched copy).
 
 ## Settling on the extracted netlist
+
+After the branches' redraw (the routing of the branches, above), `signoff
+run signoff/integ1.toml` on commit c94afc8: SIGNOFF PASS (drc, lvs, pex,
+spec, faults), settle 110.29 ns at tt, 144.37 ns at ss_cold, 96.56 ns at
+ff_hot (limit 200 ns). The table below is from before the redraw.
 
 integ1 extracted (capacitance only), clkgen, integ2, the bias block and
 the level shifter as schematics, benches/settle.sp (fed from the bias
