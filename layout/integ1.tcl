@@ -285,22 +285,34 @@ set XMIN -24.0                      ;# left edge: port labels of the buses
 set XMAX [expr {$XR(9) + 1.2}]      ;# right end of the buses
 
 # spines (m5, vertical): signals at the left, supplies at the right
-array set SPX {P1 -8.0 P1B -11.2 P2 -14.4 P2B -17.6 VCM -20.8}
+# The phases' wires (spines, B1, B2, T2) are ordered so that P1's and
+# P2's have like neighbours (VCM between the spines; in T2 a VSS shield and VCM, each
+# group in the same order, a bit line of each branch beside P1B and P2B in
+# B1, P1 and P2 each between a bit line and the other in B2, the bit
+# lines of each branch side by side, a free track between them and the
+# references): an edge of one
+# phase couples into the other's wire, and a glitch on a switch's gate as
+# it opens moves charge in its branch only (Design failures, integ1's
+# branches after extraction).
+array set SPX {P1B -8.0 P1 -11.2 VCM -14.4 P2 -17.6 P2B -20.8}
 set XVSS [expr {$XR(9) + 5.5}]
 set XVDD [expr {$XR(9) + 10.5}]
 
 # bus y positions
 set YB1 [expr {-3.6}]               ;# B1: top bus, then down by 1 um
-set B1NETS {BAP RAP BBP RBP BAN RAN BBN RBN P1B P2B DAPB DANB DBPB DBNB}
+set B1NETS {BAP RAP BBP RBP BAN RAN BBN RBN DAPB P1B P2B DBPB DANB DBNB}
 set YPB [expr {-28.4}]              ;# bottom bank: PMOS bottom edge
 set YB2 [expr {$YPB - 9.0}]         ;# B2: top bus, then down by 1 um
-set B2NETS {VCM VIP VIN VREFP VREFN P1 P2 DAP DAN DBP DBN}
+set B2NETS {VCM VIP VIN VREFP VREFN - DAN DAP P1 P2 DBP DBN}
 set Y5 [expr {$YTOP + 2.6 + 2.4}]   ;# m5 top-plate buses, 3.2 apart
 set M5NETS {TAP TBP TAN TBN SUMP SUMN}
 set YPT [expr {$Y5 + 5*3.2 + 0.8 + 1.5 + 8.1}]  ;# top bank PMOS bottom edge
 set YT2 [expr {$YPT + 12.9}]        ;# T2: bottom bus, then up by 1.5 um
-set T2NETS {VCM OUTP OUTN P1 P1B P2 P2B P1E P1EB P2E P2EB RST RSTB}
-set YT2TOP [expr {$YT2 + 18.25}]
+# T2: the P1 group and the P2 group in the same order, the first above a
+# VSS track (a shield from the reset gates), the second above VCM; each
+# gate's bus below its complement's (the two wires share an x)
+set T2NETS {OUTP OUTN RST RSTB VSS P1 P1B P1E P1EB VCM P2 P2B P2E P2EB}
+set YT2TOP [expr {$YT2 + 1.5*([llength $T2NETS]-1) + 0.25}]
 
 # ================================================================ MIM array
 # Core 8 x 8 in common centroid, each column and its point mirror
@@ -318,9 +330,23 @@ array set TOPN {a TAP A TAP b TBP B TBP p SUMP c TAN C TAN d TBN D TBN n SUMN}
 array set BOTN {a BAP A RAP b BBP B RBP p OUTP c BAN C RAN d BBN D RBN n OUTN}
 array set SIDE {1 P 3 P 6 P 8 P 2 N 4 N 5 N 7 N}
 # track order: bottom plates (m2) left of the column, k = 0 at the plate;
-# top plates (m4) right of it, the summing node between the two branches
-proc m2tracks {s} { return [list BA$s RA$s OUT$s BB$s RB$s] }
-proc m4tracks {s} { return [list TA$s SUM$s TB$s] }
+# top plates (m4) right of it. The output's track (m2) and the summing
+# node's (m4) stand outermost, so that across a channel the two tracks
+# nearest each other belong to no branch.
+# Columns 1 to 4 put branch A's tracks next to the plates, their mirrors 5
+# to 8 branch B's (same units, A and B swapped): each branch's tracks see
+# the same plates at the same distances, so the wiring capacitance that
+# adds to a branch's Cs or Cdac (its plates' nets coupled, or a top plate
+# coupled to the other branch's bottom plates) is the same for A and B
+# (Design failures, integ1's branches after extraction).
+proc m2tracks {s i} {
+    if {$i <= 4} { return [list BA$s RA$s BB$s RB$s OUT$s] }
+    return [list BB$s RB$s BA$s RA$s OUT$s]
+}
+proc m4tracks {s i} {
+    if {$i <= 4} { return [list TA$s TB$s SUM$s] }
+    return [list TB$s TA$s SUM$s]
+}
 proc m2x {i k} { global XL; return [expr {$XL($i) - 0.85 - $k*1.0}] }
 proc m4x {i k} { global XR; return [expr {$XR($i) + 1.6 + $k*1.6}] }
 
@@ -356,12 +382,12 @@ for {set i 0} {$i <= 9} {incr i} {
         set s $SIDE($i)
         lappend UNITS [list $i $j $u]
         # bottom plate: m3 stub left to its m2 track, via2
-        set k [lsearch [m2tracks $s] $BOTN($u)]
+        set k [lsearch [m2tracks $s $i] $BOTN($u)]
         set xt [m2x $i $k]
         R m3 [expr {$xt-0.25}] [expr {$yc-1.3}] [expr {$XL($i)+0.5}] [expr {$yc-0.7}]
         v2 $xt [expr {$yc-1.0}]
         # top plate: via4 up, m5 stub right to its m4 track, via4
-        set k [lsearch [m4tracks $s] $TOPN($u)]
+        set k [lsearch [m4tracks $s $i] $TOPN($u)]
         set xt [m4x $i $k]
         v4 [expr {$XR($i)-1.3}] [expr {$yc+1.5}]
         R m5 [expr {$XR($i)-2.1}] [expr {$yc+0.7}] [expr {$xt+0.8}] [expr {$yc+2.3}]
@@ -373,6 +399,15 @@ R m3 [expr {$XL(0)-2.6}] [expr {$YB(0)-2.6}] [expr {$XR(9)+2.6}] [expr {$YB(0)-1
 R m3 [expr {$XL(0)-2.6}] [expr {$YTOP+1.6}] [expr {$XR(9)+2.6}] [expr {$YTOP+2.6}]
 R m3 [expr {$XL(0)-2.6}] [expr {$YB(0)-2.6}] [expr {$XL(0)-1.6}] [expr {$YTOP+2.6}]
 R m3 [expr {$XR(9)+1.6}] [expr {$YB(0)-2.6}] [expr {$XR(9)+2.6}] [expr {$YTOP+2.6}]
+# shields: a VSS wire (m3, 0.6 wide) down the middle of each channel
+# between two core columns, from the ring below to the ring above, between
+# one column's top-plate tracks (m4) and the next column's bottom-plate
+# tracks (m2), so that no branch's top plate couples to a neighbour's
+# bottom plates
+for {set i 2} {$i <= 8} {incr i} {
+    set xs [expr {$XR([expr {$i-1}]) + 6.05}]
+    vw m3 $xs [expr {$YB(0)-2.6}] [expr {$YTOP+2.6}] 0.6
+}
 # the ring to the VSS spine
 set yr [expr {$YB(3) + $PW/2.0}]
 hw m3 [expr {$XR(9)+2.1}] [expr {$XVSS+0.6}] $yr 1.0
@@ -385,16 +420,26 @@ foreach n $B1NETS {
     bus b1.$n 3 [expr {$YB1 - $k}] $x1 $XMAX; incr k
 }
 set k 0
-foreach n $B2NETS { bus b2.$n 3 [expr {$YB2 - $k}] $XMIN $XMAX; incr k }
+foreach n $B2NETS { if {$n ne "-"} { bus b2.$n 3 [expr {$YB2 - $k}] $XMIN $XMAX }; incr k }
 set k 0
 foreach n $M5NETS { bus m5.$n 5 [expr {$Y5 + 3.2*$k}] [expr {$XL(0)-1.0}] [expr {$XR(9)+1.0}] 1.6; incr k }
 set k 0
-foreach n $T2NETS { bus t2.$n 4 [expr {$YT2 + 1.5*$k}] $XMIN $XMAX; incr k }
+foreach n $T2NETS {
+    if {$n eq "VSS"} {
+        # the shield: to the VSS spine at the right
+        set y [expr {$YT2 + 1.5*$k}]
+        hw m4 $XMIN [expr {$XVSS+0.6}] $y 0.5
+        vstack $XVSS $y 4 5
+    } else {
+        bus t2.$n 4 [expr {$YT2 + 1.5*$k}] $XMIN $XMAX
+    }
+    incr k
+}
 
 for {set i 1} {$i <= 8} {incr i} {
     set s $SIDE($i)
     set k 0
-    foreach n [m2tracks $s] {
+    foreach n [m2tracks $s $i] {
         set xt [m2x $i $k]
         if {[string match OUT* $n]} {
             # Ci's bottom plate: up to the OTA's output bus in T2
@@ -407,7 +452,7 @@ for {set i 1} {$i <= 8} {incr i} {
         incr k
     }
     set k 0
-    foreach n [m4tracks $s] {
+    foreach n [m4tracks $s $i] {
         set xt [m4x $i $k]
         vw m4 $xt $YB(1) [expr {$busy(m5.$n)+0.6}] 1.2
         v4 $xt $busy(m5.$n)

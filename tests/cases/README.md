@@ -20,3 +20,10 @@ plots_model/: a made-up run folder of the model bench for tests/test_plots.py
 plots_model/make_case.py (an ideal second-order modulator in Python, no
 model and no circuit: 16384 bits, 100 mV of 0.4 V at 500 Hz); the tests
 garble copies of it.
+
+Extracted-netlist stand-ins for tests/test_coupling.py (integ1's branch
+coupling sums, layout/coupling.py), written by hand:
+coupling_small.spice with a known answer (A - B = +5 fF on Cs, +2 fF on
+Cdac), coupling_garbled.spice (one value with an unknown unit) and
+coupling_missing_net.spice (branch B side N left out), both of which the
+sums must refuse.
