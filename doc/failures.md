@@ -293,7 +293,22 @@ DRC of the script's output (`make -C layout drc`) or in signoff's LVS
   option left out, and with bypass=1 at a 1 ns largest step, Q held until
   LATCH rose and then fell on the decision, 1.4 ns after the edge. Device
   bypass skipped the latch's devices across the step and let it flip
-  numerically. Fix: the dc bench's decks run with bypass=0.
+  numerically. Fix tried: the dc bench's decks run with bypass=0. Not
+  enough: the whole dc bench at ff_hot with bypass off (and the C2MOS
+  flip-flop below; commit c5abd72, 3037 s) read q_overturned 5, each again
+  0.9 ns before a CLK edge with LATCH low, and bits_agree 0, agree
+  0.52 %. The flip goes with the 20 ns largest step (gone at 1 ns in the
+  8.5 us deck); removing it from a bench that must stay within CI's time
+  is open (signoff/pending, q_overturned).
+- **D1 held 1 against BS: a race through the strobed registers** (L2).
+  With the output registers on the phases, the dc bench at ff_hot (commit
+  4f3ac5d's circuits, bypass on) still read 5 bits of D[1:0] against BS,
+  each a D1 left at 1 where BS was 0. The strobed registers' flip-flops
+  had an inverter between master and slave, so while their local clocks
+  crossed on the strobe's fall, both stages' NMOS conducted and a high Q
+  (the next decision) passed into RB. Fix: ck_dff as C2MOS, the slave on
+  the master's own node, with an inverter after the slave: bits_agree 0
+  at ff_hot in the run above.
 - **LATCH fell as the phases started** (L7). The comparator clock fell on
   the early phases E1/E2, through the NOR4 and its load, while the same
   early phases drove the phase drivers: LATCH reached 10 % of VDD only

@@ -16,11 +16,11 @@ run; L1 to L10 name their own runs.
 | R2 | The level shifter's window closed at the crossings | I_B enters at the source, R_T carries only trim current, lvt followers and A1/A2 pairs. Bench `headroom`: INP at +-250 mV with INN at -50, 0, +50 mV (second review, case 1); own rows `headroom_source`, `headroom_floor` | met: 50.7 mV (source, ss_cold), 48.3 mV (floor, ff_hot); degeneration is 0.25 V, not the plan's 0.4 V, which the window does not allow |
 | R3 | A1/A2's common-mode loop unstable at gains 8 and 64 | 4 pF from each A1/A2 output to its inverting input. Stability body for pgia breaks both loops together and prints CM and DM margins at gains 1, 8, 64, and A3 | met: the probed netlist is now made from design/pgia.spice (L5); worst 53.5 deg (ff_hot), 12.1 dB (ss_cold) over all loops (`signoff sim signoff/heitrim.toml stability --corner ss_cold,ff_hot`, this round) |
 | R4 | D[1:0] registered on the deciding edge | clkgen catches each bit on the phase that follows its decision and moves a_k and b_k together (second review, case 2). The dc bench counts from BS and from D[1:0]; own rows `bits_agree` (no bit differs) and `d_pairing` (clkgen_tim, known pattern) | clkgen_tim: met at every corner. dc bench: see L2 |
-| R5 | SNDR budget left out terms | The noise bench prints the gain-1 noise at OUT in 2 kHz (`vn_out1_uv`) and up to 100 MHz (`vn_out1_wide_uv`, for the sampling's folding: second review, case 3). The model that prints each noise term and the SNDR is not built | open: the model is later work (signoff/pending: `model`) |
+| R5 | SNDR budget left out terms | The model bench prints each term (quantisation, kT/C, front end, branch mismatch) and the SNDR in both mismatch directions (Heitrim: the real-number model) | sndr 72.18 dB at tt, 70.26 dB at ff_hot (model bench on the redrawn integ1); every corner in the CI run of this landing |
 | R6 | The residual's drift line was too small | trim_op prints the residual at each of the nine holds (a note line names its temperature and supply) and the worst | printed, and met: 97.2 uV worst of 90 searches (see L1; Heitrim: the residual, hold by hold) |
 | R7 | Trim step not flat with temperature | R_REF is 40 segments of R_T's unit (design/bias.spice). Bench `trimstep`, own row `trim_step_flat` (at most 1 % over -40..85 C) | met: 0.86 % worst (ss_cold) |
 | R8 | Trim DAC's DNL and the search's last step | Long strong-inversion units, one instance per bit with mult; bench `trimdnl` over 30 samples, own row `trim_dnl`; trim_op ends with a neighbour check | met: 0.455 LSB worst of 30 samples (tt); the trim logic's search is later work |
-| R9 | Production search could end two steps off | The trim logic (summed counts, neighbour check, tie rule) is not built | open: signoff/pending `trim_logic` |
+| R9 | Production search could end two steps off | rtl/trim_ctrl.sv: the last three bits on four 256-bit counts summed, a neighbour check, a tie rule; tb/tb_trim.sv holds the final code within one step of the model's optimum over 23 offsets (Heitrim: the trim logic) | logic_bench 0 failures (logic bench at tt, around the model) |
 | R10 | Bias could stay off if the reference came late | The V-to-I's op-amp runs on a beta multiplier with an always-armed start-up. Bench `startup`: 10 us and 1 ms ramps, reference with the supply and 100 us late | met: 10.8 us worst (ss_cold) |
 | R11 | CI's time did not add up | The dc bench runs its three inputs as three ngspice processes of one thread; `.ci/run` prints its own time; the README gives the dc bench's time with its run | the dc bench took 1292 s alone at tt and 2849 s in the whole run (README); CI prints its time |
 
@@ -39,12 +39,12 @@ run; L1 to L10 name their own runs.
 | # | Finding | Answered by | Status |
 |---|---|---|---|
 | L1 | The residual's misses: (a) a hold from ngspice's transient fallback, (b) A1/A2's PMOS cascode in triode at 1.62 V | (a) trim_op fails when a hold falls back (run_deck.sh strict) and solves each hold at reltol 1e-5 and 1e-4, own row `hold_tolerance` (at most 5 uV); (b) VBPC from a replica of the folding source's drop (design/opamp2s.spice); the per-hold breakdown in Heitrim: the residual, hold by hold | met: residual 97.2 uV worst of 90 searches (ss_cold sample 16, -40 C, 1.62 V), tolerance difference 1.3e-5 uV (`signoff sim signoff/heitrim.toml trim_op --corner tt,ss_cold,ff_hot -j 4`); stretch 80 uV missed by 5 of 90 |
-| L2 | D[1:0] disagrees with BS in the whole channel | The dc bench compares them bit by bit (row `bits_agree`); `make dcrec` compares a 20 ps record with the bench's run | open: 2 of 1152 bits at tt (dc bench with KLU, before the loop's rescaling); cause not found; in signoff/pending |
+| L2 | D[1:0] disagrees with BS in the whole channel | The dc bench compares them bit by bit (row `bits_agree`); the output registers now run on the two phases, and the strobed registers are C2MOS flip-flops (Design failures, the modulator's decisions) | bits_agree 0 of 1152 at ff_hot (309 in the CI run of d9cebc7; dc bench at ff_hot on commit c5abd72); every corner in the CI run of this landing |
 | L3 | The PGIA's gain drifts 2 % | RA, RB, RM of one 1 k unit segment in series and parallel, a 64 k string (design/pgia.spice); pgia_gain fed from the bias block, own row `gain_drift` (at most 0.1 %) | met: 0.022 % (tt), 0.032 % (ss_cold), 0.024 % (ff_hot), 0.079 % worst at the crossings (ff_hot_lv) |
 | L4 | Folded front-end noise costs the sndr row its margin | A3 on 10 k; R_F 7.5 k into C_F 10 pF at OUT (a 2 MHz band limit ahead of the sampling switch); the noise bench prints the folded estimate, own row `fold_noise` (at most 7 uV, an estimate from .noise) | met: 5.37 uV (tt), 4.53 / 6.34 uV (ss_cold / ff_hot); the noise row 2.47 to 2.71 uV |
 | L5 | The stability benches test hand copies | pgia's and integ1's/integ2's probed netlists made from design/ by benches/stability.sh, failing when a split point is missing; integ2's differential loop added; each SC CMFB by a common-mode step on the running integrators (bench `cmfb`, own row `cmfb_decay`, at most 0.7 a period) | met: every loop at least 53.5 deg and 12.1 dB at ss_cold and ff_hot; CMFB decay 0.50 to 0.53 a period at every corner and crossing |
 | L6 | CI takes 47 minutes, nearly all in the dc bench | KLU, device bypass and a 1e-15 C charge tolerance in the dc bench's own decks, only the needed nodes saved; the CI time in the README | the dc bench's longest input 1129 s at tt (was 1292 s); the whole CI time in the README |
-| L7 | The comparator's decision is overturned when LATCH falls | The dc bench counts Q's changes after its decision (own row `q_overturned`, measure/bits.py, tested); `make dcrec` for the 20 ps record | open: 1 overturn at tt; wrong decisions read at ss_cold in the swing bench (X2 at -22 and +57 mV); cause not found; in signoff/pending |
+| L7 | The comparator's decision is overturned when LATCH falls | The dc bench counts Q's changes after its decision (own row `q_overturned`); LATCH now falls before the early phases rise (281 ps of margin at ff_hot); device bypass off in the dc decks | open: 5 at ff_hot on commit c5abd72, each 0.9 ns before a CLK edge with LATCH low, a numerical flip across the bench's 20 ns step (gone at 1 ns in an 8.5 us deck); in signoff/pending |
 | L8 | The integrators swing past the OTA's range at 1.62 V | The loop rescaled: integ1 a1 = b1 = 0.25 (Ci = 8 pF), integ2 a2 = 0.25, b2 = 0.125; bench `swing` (the crossings) prints the settled peak swings and each OTA's least Vds - Vdsat | integ2 met at every crossing (39 mV worst, ff_hot_lv); integ1 met at tt_hot_lv and ss_cold, missed by 11.3 mV at ff_hot_lv: in signoff/pending (Heitrim: the crossings) |
 | L9 | The op-amp and OTA benches run on an ideal 10 uA | settle, pgia_gain, cmfb, swing and the stability bodies fed from the bias block; the OTA copies' cascodes on their own bias vcpo; bench `biasop`, own row `bias_margin` (at least 50 mV) | met at the locked corners: 71.7 mV (ss_cold); missed at the crossing ff_hot_lv (-147 mV): in signoff/pending |
 | L10 | The headroom bench watches a fixed floor, not the devices | The headroom bench prints Vds - Vdsat of A1/A2's tail, cascode and load, A3's load and tail and the op-amps' other devices, own rows `headroom_a12_*`, `headroom_a3_*`, `headroom_op_rest` | met at every locked corner and crossing (24.8 mV worst, A1/A2's tail at ff_hot_rchigh); the level shifter's fixed-floor row misses by 9.3 mV at ff_hot_rchigh: in signoff/pending |
