@@ -98,11 +98,7 @@ def make():
     ax2.set_ylabel("off ideal, counts")
     ax2.set_xlabel("input INP - INN, mV")
     ax2.grid(True, lw=0.3)
-    fig.text(0.01, 0.005, runlib.source(args.out_dir, "dc", [folder], args.run),
-             fontsize=6.5, color="0.3")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
-    fig.savefig(args.png, dpi=100)
-    return args.png
+    return runlib.save(fig, args, "dc", [folder])
 
 
 if __name__ == "__main__":

@@ -77,11 +77,7 @@ def make():
     ax.set_title(f"Front-end noise at gain 64 ({sum(gain) / len(gain):.1f} V/V to OUT - VCM), "
                  f"{label}:\n{vn:.2f} uV rms from 1 Hz to 2 kHz (limit {LIMIT_UV:g} uV); "
                  f"continuous-time .noise, no kT/C", fontsize=9)
-    fig.text(0.01, 0.005, runlib.source(args.out_dir, "noise", [folder], args.run),
-             fontsize=6.5, color="0.3")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
-    fig.savefig(args.png, dpi=100)
-    return args.png
+    return runlib.save(fig, args, "noise", [folder])
 
 
 if __name__ == "__main__":

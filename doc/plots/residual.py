@@ -86,11 +86,7 @@ def make():
     ax.set_title(f"Residual after one trim at 27 C, 1.8 V (gain 64), {args.corner}, {what}:\n"
                  f"worst {top:.1f} uV ({where}); codes {min(d[2] for d in data):.0f} "
                  f"to {max(d[2] for d in data):.0f}", fontsize=9)
-    fig.text(0.01, 0.005, runlib.source(args.out_dir, "trim_op", [f for _, f in found], args.run),
-             fontsize=6.5, color="0.3")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
-    fig.savefig(args.png, dpi=100)
-    return args.png
+    return runlib.save(fig, args, "trim_op", [f for _, f in found])
 
 
 if __name__ == "__main__":

@@ -98,6 +98,16 @@ def source(out_dir, bench, folders, extra=None):
     return textwrap.fill(text, width=125)
 
 
+def save(fig, args, bench, folders):
+    """Writes the figure to args.png with the caption's line naming the run
+    (source()) at its foot; returns the path."""
+    fig.text(0.01, 0.005, source(args.out_dir, bench, folders, args.run),
+             fontsize=6.5, color="0.3")
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.savefig(args.png, dpi=100)
+    return args.png
+
+
 def arguments(doc, default_png):
     """OUT_DIR [-o PNG] [--corner C] [--run TEXT] from the command line."""
     import argparse

@@ -131,11 +131,7 @@ def make():
                  f"SNDR {r['sndr_db']:.2f} dB in {r['band'] / 1e3:g} kHz "
                  f"(the worse of two 0.1 % branch-mismatch directions: {r['direction']}); "
                  f"tone {sig_db:.2f} dBFS", fontsize=9)
-    fig.text(0.01, 0.005, runlib.source(args.out_dir, "model", [folder], args.run),
-             fontsize=6.5, color="0.3")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
-    fig.savefig(args.png, dpi=100)
-    return args.png
+    return runlib.save(fig, args, "model", [folder])
 
 
 if __name__ == "__main__":

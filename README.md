@@ -193,8 +193,7 @@ design/    one block a file (SPICE subcircuits), each block's xschem symbol,
 layout/    integ1's Magic script, its Makefile, the layout picture's script
 benches/   plain ngspice decks and the command benches (dc, trim_op, stability)
 rtl/       the trim controller (SystemVerilog)
-tb/        its bench (around the model), reset test, and the stand-in channel
-           that ran the bench before the model landed
+tb/        its bench (around the model) and its reset test
 model/     the real-number SystemVerilog model of the channel, one module a block
 flow/      its ORFS configuration, constraints and script
 measure/   the dc bench's bit count, DC error and decision counts; the SNDR; the netlist

@@ -138,7 +138,7 @@ and the flow's KLayout DRC.
 ## Runs
 
 Run A, `signoff sim signoff/heitrim.toml logic --corner tt` on commit
-0b23139, against the stand-in channel `tb/standin_model.sv` (a second-order
+0b23139, against a stand-in channel of that commit (tb/standin_model.sv, a second-order
 loop with the offset and the trim, no noise; not the model): failures = 0
 of 23 cases, 20 at the optimum itself and 3 one code off at ties of half a
 step; worst |residual| at the search's code within +-6.35 mV 25.9 uV;
@@ -161,6 +161,10 @@ a plusarg) gave failures = 0 with `+seed=7`, with `+noise_off`, with
 27.5 uV) and with `+trim_step_uv=45` (a 45 uV step: the range is then
 +-5.7 mV, so the +-6.3 and +-6.35 mV cases end at the range's end, as their
 optimum does).
+
+Run D, `signoff sim signoff/heitrim.toml logic --corner tt` on commit
+c5abd72, where tb/channel.f names the model (model/heitrim_model.sv) and
+the stand-in is gone: failures = 0, reset_x = 0.
 
 Run C, `signoff sim signoff/heitrim.toml flow --corner tt` on the files
 of commit a7be765 (HOLD_SLACK_MARGIN 0.25 ns): ORFS 181 s; 548 cells after
