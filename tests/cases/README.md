@@ -27,3 +27,5 @@ coupling_small.spice with a known answer (A - B = +5 fF on Cs, +2 fF on
 Cdac), coupling_garbled.spice (one value with an unknown unit) and
 coupling_missing_net.spice (branch B side N left out), both of which the
 sums must refuse.
+
+datasheet/: made-up signoff outputs (heitrim/spec/values.csv, integ1/spec/values.csv) and made-up limits (cfg/signoff/*.toml) for tests/test_datasheet_table.py: known worst points and margins under a max, a min and both, a missed model row.
