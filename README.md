@@ -44,6 +44,17 @@ Blocks and their ports: "Heitrim: blocks and their ports" (doc/). Leaf cells: `b
 
 ## Results
 
+The datasheet (doc/, Heitrim: datasheet) has every row with its limit,
+figure, margin, source and run, and the plots. Since the run below, this
+stop added the model (sndr 72.18 / 72.11 / 70.26 dB at tt / ss_cold /
+ff_hot, clean-clone CI run of commit 3099a6d), the trim logic (logic_bench
+0, logic_reset 0; setup 931.36 ns, hold 0.255 ns, 0 route violations, the
+same run), the xschem top, integ1's branches balanced after extraction
+(settle 110.3 / 144.4 / 96.6 ns extracted, integ1.toml SIGNOFF PASS in the
+same run) and the clkgen's repairs (bits_agree 0, agree 0.52 % at ff_hot;
+q_overturned still 5 there: `signoff sim ... dc --corner ff_hot` on commit
+c5abd72). That run's dc bench had not ended when this was written.
+
 Figures from the clean-clone CI run of commit d9cebc7 (`HOME=$(mktemp -d)
 CI=true bash .ci/run`, exit 0 after 3982 s), which ran pytest (20 passed),
 `signoff run signoff/integ1.toml` (kind analog: SIGNOFF PASS, with DRC,
