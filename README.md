@@ -51,9 +51,10 @@ ff_hot, clean-clone CI run of commit 3099a6d), the trim logic (logic_bench
 0, logic_reset 0; setup 931.36 ns, hold 0.255 ns, 0 route violations, the
 same run), the xschem top, integ1's branches balanced after extraction
 (settle 110.3 / 144.4 / 96.6 ns extracted, integ1.toml SIGNOFF PASS in the
-same run) and the clkgen's repairs (bits_agree 0, agree 0.52 % at ff_hot;
-q_overturned still 5 there: `signoff sim ... dc --corner ff_hot` on commit
-c5abd72). That run's dc bench had not ended when this was written.
+same run) and the clkgen's repairs (in that run bits_agree 3 and q_overturned 4 at
+ff_hot, 0 and 2 at tt, 0 and 0 at ss_cold; agree 0.52 %; both rows open
+in signoff/pending). That run's dc bench had not ended in full when this
+was written; its decks took 77 to 83 minutes.
 
 Figures from the clean-clone CI run of commit d9cebc7 (`HOME=$(mktemp -d)
 CI=true bash .ci/run`, exit 0 after 3982 s), which ran pytest (20 passed),

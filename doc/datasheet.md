@@ -78,7 +78,7 @@ d9cebc7 (every transistor row, integ1 extracted, before this stop's clkgen
 and layout changes). Run B: the clean-clone CI run of commit 3099a6d, of
 which the figures below had been read when this page was written (integ1
 on its redrawn layout; the model, the trim logic and its flow); its dc
-bench had not ended then. Run C: `signoff sim signoff/heitrim.toml dc
+bench's decks had ended (77 to 83 minutes), its model runs had not. Run C: `signoff sim signoff/heitrim.toml dc
 --corner ff_hot` on commit c5abd72 (this stop's clkgen). The table that
 doc/plots/datasheet_table.py makes from a whole run's values replaces this
 one once a run has ended in full.
@@ -103,8 +103,8 @@ one once a run has ended in full.
 | logic_reset: outputs unknown after reset (Icarus) | 0 | 0 | 0 | | RTL and mapped netlist | B |
 | setup_slack, hold_slack: routed, slow and fast, 5 % derate | at least 0 ns | | 931.36 ns, 0.255 ns (fast) | | ORFS on sky130hd | B |
 | route: violations | 0 | | 0 | | ORFS | B |
-| bits_agree: D[1:0] against BS | 0 | | 0 (ff_hot) | | schematic | C |
-| q_overturned: changes of Q after its decision | 0 | | 5 (ff_hot) | -5 | schematic | C: missed, pending |
+| bits_agree: D[1:0] against BS | 0 | 0 | 3 (ff_hot; 0 in run C, before integ1's redraw) | -3 | schematic, integ1 extracted | B: missed, pending |
+| q_overturned: changes of Q after its decision | 0 | 2 | 4 (ff_hot); ss_cold 0 | -4 | schematic, integ1 extracted | B: missed, pending |
 
 Mismatch statistics: offset before trim -1.79 / +1.76 mV at 3 sigma of 30
 samples (run A, tt); the trim's DNL at most 0.48 LSB (run A, tt sample
@@ -131,7 +131,8 @@ output, and its caption names that run.
 
 signoff/pending lists what is not met, each with its figure and reason:
 
-- q_overturned (shared design review, L7): 5 changes of Q after its
+- bits_agree (L2): 3 bits of D[1:0] against BS at ff_hot in run B.
+- q_overturned (shared design review, L7): 4 changes of Q after its
   decision at ff_hot in the dc bench, each 0.9 ns before a CLK edge with
   LATCH low: a numerical flip of the comparator's latch across the
   bench's 20 ns step, gone at a 1 ns step in a short deck.
