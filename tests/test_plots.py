@@ -27,8 +27,21 @@ import runlib  # noqa: E402
 import spectrum  # noqa: E402
 import trimstep  # noqa: E402
 
-CASE_DC = os.path.join(ROOT, "tests", "cases", "plots_dc")
-CASE_MODEL = os.path.join(ROOT, "tests", "cases", "plots_model")
+def _case(name):
+    """A copy of tests/cases/NAME in a temporary folder, with each run's
+    command.txt renamed command.log, as signoff names a command bench's
+    log (the project commits no .log file)."""
+    import tempfile
+    dst = os.path.join(tempfile.mkdtemp(prefix="heitrim_plots_"), name)
+    shutil.copytree(os.path.join(ROOT, "tests", "cases", name), dst)
+    for d, _, files in os.walk(dst):
+        if "command.txt" in files:
+            os.rename(os.path.join(d, "command.txt"), os.path.join(d, "command.log"))
+    return dst
+
+
+CASE_DC = _case("plots_dc")
+CASE_MODEL = _case("plots_model")
 
 
 def run_plot(script, out_dir, png):

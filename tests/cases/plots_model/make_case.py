@@ -7,7 +7,7 @@ run from the project's root to make it again):
 spec/model/tt/bits_worst.txt: 16384 bits of an ideal second-order
 modulator (no model, no circuit: NTF = (1 - z^-1)^2 in the
 error-feedback form below), a sine of 0.25 of full scale (100 mV of
-0.4 V) at 500 Hz (bin 8 at fs 1.024 MHz), deterministic. spec/model/tt/command.log:
+0.4 V) at 500 Hz (bin 8 at fs 1.024 MHz), deterministic. spec/model/tt/command.txt (renamed command.log by the tests):
 the lines of the model bench that the plot reads, with sndr_db as
 measure/sndr.py gives for these bits.
 """
@@ -43,7 +43,7 @@ def main():
     with open(os.path.join(run, "bits_worst.txt"), "w") as f:
         f.write("".join(f"{x}\n" for x in b))
     s = sndr_m.sndr_bits(b, FS, FIN, BAND)[0]
-    with open(os.path.join(run, "command.log"), "w") as f:
+    with open(os.path.join(run, "command.txt"), "w") as f:
         f.write("note: a made-up run folder for tests/test_plots.py (tests/cases/plots_model/make_case.py)\n"
                 f"sndr_hi_db = {s:.3f}\n"
                 f"sndr_opp_db = {s + 9.5:.3f}\n"
