@@ -22,6 +22,11 @@ from D[1:0] (two bits each period, one period late). It prints
                       decision (shared design review, L7)
     q_dec_ns          the latest first change of Q after its clock edge:
                       the decision, which must come inside those 5 ns
+    clk_edges_unguarded  CLK's edges (both ramps, every input) after whose
+                      start the simulator's first step is longer than
+                      0.2 ns, a tenth of the ramp: such a step crossed the
+                      ramp at once and overturned Q (the body's breakpoint
+                      sources; Design failures, the modulator's decisions)
     density_*         the ones-density of each input (from BS)
     ngspice_s         the longest of the three runs' wall time
     agree_fs_pct      |d_model - d_transistors| * 2 * V_REF_IN / 400 mV, worst
@@ -59,6 +64,9 @@ T_DEC0 = T_CLK0 + 2.5 * T  # first decision after RSTN's release (falling edge o
 N_SETTLE = 64
 N_COUNT = 384
 T_SETTLE_Q = 5e-9        # Q decides within this of its clock edge (about 1.3 ns at tt)
+T_CLK_START = 100e-9     # CLK's first rising ramp starts (body: PULSE delay)
+T_CLK_HIGH = 976.5625e-9 # from a rising ramp's start to the falling one's (2 ns + 974.5625 ns)
+STEP_GUARD = 0.201e-9    # longer than 0.1 of the 2 ns ramp (and its rounding): not guarded
 T_STOP = 446e-6          # 2.25 periods of reset, 448 bits, D's two periods of latency
 VREFP, VREFN = 1.1, 0.7  # the body's reference sources
 CDAC_OVER_CS = 1.0       # integ1: Cdac = Cs = 2 pF (design value)
@@ -191,15 +199,23 @@ def main():
     vrefin = bits.v_ref_in(VREFP, VREFN, CDAC_OVER_CS, gain=1.0)
     n_all = N_SETTLE + N_COUNT
     pairs_bs, pairs_d, differ, unresolved, overturned, dec = [], [], 0, 0, 0, []
+    unguarded = 0
     for (vin, tag), (_, wd, secs, _) in zip(VINS, results):
         try:
             bs_all, d_all, (t, q) = read_bits(os.path.join(wd, "dc_bits.txt"), vdd, n_all)
             bs_bits, d_bits = bs_all[N_SETTLE:], d_all[N_SETTLE:]
             over = bits.q_overturns(t, q, T_DEC0, T / 2, n_all, T_SETTLE_Q, vdd)
             dec += bits.q_decision_delays(t, q, T_DEC0, T / 2, n_all, vdd)
+            edges = [T_CLK_START + k * T + d for k in range(int((t[-1] - T_CLK_START) / T) + 1)
+                     for d in (0.0, T_CLK_HIGH) if T_CLK_START + k * T + d < t[-1] - 5e-9]
+            long_steps = bits.long_first_steps(t, edges, STEP_GUARD)
         except bits.MeasureError as e:
             fail(f"input {tag}: {e}")
         overturned += len(over)
+        unguarded += len(long_steps)
+        for e, h in long_steps[:5]:
+            print(f"dc: input {tag}: first step {1e9 * h:.3f} ns after CLK's edge at "
+                  f"{1e6 * e:.4f} us", file=sys.stderr)
         for k, tk in over[:5]:
             print(f"dc: input {tag}: Q changed {1e9 * (tk - T_DEC0 - k * T / 2):.2f} ns "
                   f"after edge {k} (t = {1e6 * tk:.4f} us)", file=sys.stderr)
@@ -222,6 +238,7 @@ def main():
     print(f"bs_d_differ = {differ}")
     print(f"q_overturned = {overturned}")
     print(f"q_dec_ns = {1e9 * max(dec):.3f}")
+    print(f"clk_edges_unguarded = {unguarded}")
     print(f"ngspice_s = {max(r[2] for r in results):.1f}")
 
     # the model at the same inputs, from the same reset, its noise off

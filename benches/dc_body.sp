@@ -35,6 +35,19 @@ RCM VCMSS VCM 100
 CCM VCM 0 100p
 VCK CKS 0 PULSE(0 {vdd} 100n 2n 2n 974.5625n 1953.125n)
 RCK CKS CLK 50
+* Breakpoints 0.2 and 0.3 ns into each of CLK's edges, from two sources of
+* no amplitude: ngspice's PULSE source at some edges (rising edges 4, 12
+* and 16 of the 228, from its period arithmetic) sets no breakpoint at the
+* end of its ramp, so the first step after the ramp's start was 0.1 of the
+* step before it, up to 2 ns, across the ramp; those edges overturned the
+* comparator's held Q in the CI run of 3099a6d (Design failures, the
+* modulator's decisions). With these, that first step is 0.1 of 0.2 ns;
+* the dc bench counts every edge whose first step is still longer than
+* 0.2 ns (clk_edges_unguarded). VBK2 covers an edge at which VBK1 misses too.
+VBK1 BK1 0 PULSE(0 0 100.2n 1.8n 1.8n 974.7625n 1953.125n)
+RBK1 BK1 0 1G
+VBK2 BK2 0 PULSE(0 0 100.3n 1.7n 1.7n 974.8625n 1953.125n)
+RBK2 BK2 0 1G
 * release at 101 ns + 2.25 periods = 4495.3 ns
 VRS RSTS 0 PWL(0 0 4494.3n 0 4496.3n {vdd})
 RRS RSTS RSTN 50

@@ -28,6 +28,12 @@ RCM VCMSS VCM 100
 CCM VCM 0 100p
 VCK CKS 0 PULSE(0 {vdd} 100n 2n 2n 974.5625n 1953.125n)
 RCK CKS CLK 50
+* breakpoints 0.2 and 0.3 ns into each of CLK's edges, as in the dc bench's
+* body (its comment says why)
+VBK1 BK1 0 PULSE(0 0 100.2n 1.8n 1.8n 974.7625n 1953.125n)
+RBK1 BK1 0 1G
+VBK2 BK2 0 PULSE(0 0 100.3n 1.7n 1.7n 974.8625n 1953.125n)
+RBK2 BK2 0 1G
 VRS RSTS 0 PWL(0 0 4494.3n 0 4496.3n {vdd})
 RRS RSTS RSTN 50
 VLO LO 0 0

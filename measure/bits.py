@@ -261,3 +261,36 @@ def count_differ(a, b):
     if len(a) != len(b):
         raise MeasureError("bit lists of different lengths")
     return sum(1 for x, y in zip(a, b) if x is None or y is None or x != y)
+
+
+def long_first_steps(times, edges, limit):
+    """Clock edges after which the simulator's first step is longer than limit.
+
+    times are a transient's accepted points (wrdata writes every one);
+    edges are the moments at which the clock source's ramps start. The
+    first step after an edge is the distance from the last point at or
+    before it to the next point. A first step longer than a tenth of the
+    ramp crosses most of it at once (the dc bench's clock breakpoints,
+    Design failures). Returns [(edge, step), ...]; every edge must lie
+    inside the record.
+    """
+    if limit <= 0:
+        raise MeasureError("limit must be positive")
+    if len(times) < 2:
+        raise MeasureError("fewer than two time points")
+    out = []
+    for e in edges:
+        if e < times[0] or e >= times[-1]:
+            raise MeasureError(f"edge {e:.6g} s is outside the record "
+                               f"({times[0]:.4g} to {times[-1]:.4g} s)")
+        lo, hi = 0, len(times) - 1
+        while hi - lo > 1:          # last point at or before e: times[lo]
+            mid = (lo + hi) // 2
+            if times[mid] <= e * (1 + 1e-12):
+                lo = mid
+            else:
+                hi = mid
+        step = times[lo + 1] - times[lo]
+        if step > limit:
+            out.append((e, step))
+    return out

@@ -210,3 +210,27 @@ def test_q_decision_delays_known_answer():
     assert max(got) == pytest.approx(2.5e-9, abs=1e-12)
     with pytest.raises(bits.MeasureError):
         bits.q_decision_delays(t, v, t0, half, 20, 1.8)
+
+
+def test_long_first_steps_known_answer():
+    # edge at 100 ns: landed on, then a 0.02 ns step (guarded);
+    # edge at 200 ns: landed on, then a 1.8 ns step (unguarded);
+    # edge at 300 ns: no point on it, a 15 ns step across it (unguarded)
+    t = [0.0, 80e-9, 100e-9, 100.02e-9, 100.06e-9, 120e-9, 180e-9, 200e-9, 201.8e-9,
+         220e-9, 290e-9, 305e-9, 320e-9]
+    got = bits.long_first_steps(t, [100e-9, 200e-9, 300e-9], 0.2e-9)
+    assert [round(e * 1e9) for e, _ in got] == [200, 300]
+    assert abs(got[0][1] - 1.8e-9) < 1e-15
+    assert abs(got[1][1] - 15e-9) < 1e-15
+    # a looser limit keeps only the step across the edge
+    assert [round(e * 1e9) for e, _ in bits.long_first_steps(t, [100e-9, 200e-9, 300e-9], 2e-9)] == [300]
+
+
+def test_long_first_steps_refuses():
+    t = [0.0, 1e-9, 2e-9]
+    with pytest.raises(bits.MeasureError):
+        bits.long_first_steps(t, [5e-9], 0.2e-9)       # edge outside the record
+    with pytest.raises(bits.MeasureError):
+        bits.long_first_steps(t, [1e-9], 0.0)          # no limit
+    with pytest.raises(bits.MeasureError):
+        bits.long_first_steps([0.0], [0.0], 0.2e-9)    # one point
