@@ -324,14 +324,15 @@ DRC of the script's output (`make -C layout drc`) or in signoff's LVS
   (L7, L2). In the clean-clone CI run of 3099a6d every overturn (4 at
   ff_hot, 2 at tt) fell at rising edge 4, 12 or 16 of CLK, within the
   first step after the ramp's start. Reading every accepted time point of
-  that run's nine records (wrdata writes each one): after the start of 448
-  of the 457 edges of a record the first step was 0.200 ns, a tenth of
+  that run's nine records (wrdata writes each one), 457 edges each: after
+  the start of an edge the first step was 0.200 ns, a tenth of
   the 2 ns ramp, ngspice's rule for the step after a breakpoint when the
-  next breakpoint is the ramp's end; after 11 rising edges (edges 4, 12 and
-  16, at every corner) it was 0.208 to 0.306 ns: the source had set no
-  breakpoint at its ramp's end there (its period arithmetic at the
-  period's boundary), so that step was a tenth of the step before it. Every
-  overturn of that run is on one of those 11 edges. Cause found on the dc
+  next breakpoint is the ramp's end, except after 10 rising edges (edges
+  4, 12 and 16 of 228; edge 12 at every corner), where it was 0.208 to
+  0.306 ns: the source had set no breakpoint at its ramp's end there (its
+  period arithmetic at the period's boundary), so nothing bounded that
+  step by the ramp. Every
+  overturn of that run is on one of those 10 edges. Cause found on the dc
   deck at ff_hot, -150 mV, cut to 9 us, with signoff's own .spiceinit: it
   overturned Q at 7912.63 ns, with KLU and with the default solver alike,
   bypass off. Across the one 0.22 ns step after the ramp's start the SR
@@ -344,7 +345,7 @@ DRC of the script's output (`make -C layout drc`) or in signoff's LVS
   9 us deck then kept Q (no overturn, no unguarded edge, 3.8 % more time
   points). The dc bench counts the edges whose first step is still over
   0.2 ns (clk_edges_unguarded, row clk_edges_guarded; on the 3099a6d
-  records it reads the 11 edges above and no other).
+  records it reads the 10 edges above and no other).
 
 ## the front end's repairs (the shared design review, L1, L3, L4, L5, L9, L10)
 
