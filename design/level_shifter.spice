@@ -20,12 +20,21 @@
 * Low end: ff, 85 C, INP = -0.25 V: out >= 0.45 V (A1/A2 input floor) needs
 * |Vgs_F| >= 0.70 V. High end: ss, -40 C, 1.62 V, INP = +0.25 V: S must leave
 * the current source its degeneration plus Vdsat. The follower: lvt (the
-* standard pfet_01v8 needs about 1.1 V of |Vgs| here), W/L = 10 at 32.75 uA,
-* body tied to its source for unity gain; benches/headroom.sp prints both
-* ends (signoff sim signoff/scratch_frontend.toml headroom, --corner ff_hot
-* with --at vdd=1.62, and --corner ss_cold: lowest output 497 mV, 47 mV over
-* the floor; current-source margin 51 mV). Degeneration 0.25 V (not the
-* 0.4 V first planned), lvt current-source devices with Vdsat about 0.1 V.
+* standard pfet_01v8 needs about 1.1 V of |Vgs| here), body tied to its
+* source for unity gain. Degeneration 0.25 V (not the 0.4 V first planned).
+* The crossings widen the window: high resistors at ff, 85 C cut I_REF, so
+* the follower's |Vgs| is least there; low resistors at ss, -40 C raise it.
+* With W/L = 10 and w = 80 current-source devices the output fell 9.3 mV
+* under the floor at ff_hot_rchigh while the source kept 2.3 mV at
+* ss_cold_rclow (make crossings, headroom). Two moves fit both ends:
+* current-source devices 3x wider (w = 240: Vdsat 0.14 -> 0.09 V at tt,
+* 0.11 -> 0.07 V at ss_cold_rclow), which gives the high end 38 mV, and a
+* longer follower (W/L = 8.7, l = 11.5), whose larger overdrive lifts
+* |Vgs_F| more at ff, 85 C (+28 mV) than at ss, -40 C (+20 mV).
+* benches/headroom.sp prints both ends at every corner (signoff sim
+* crossings/crossings.toml headroom --corner ff_hot_rchigh and
+* --corner ss_cold_rclow; the figures are in Design failures, bias and
+* level_shifter).
 *
 * Layout notes: the two followers interleaved (ABAB..., common centroid);
 * the two current sources and their degeneration resistors interleaved with
@@ -48,26 +57,29 @@ XISN SHB SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XISP SHB SHORT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- followers: lvt (standard pfet_01v8 needs |Vgs| ~ 1.1 V: no headroom),
-* W/L = 100/10 (5 x 20/10) for the headroom window; 1000 um^2 each for
-* flicker noise and sigma(Vth) about 0.34 mV; bulk tied to source (own well)
-XFP VSS GP SP SP sky130_fd_pr__pfet_01v8_lvt w=20 l=10 mult=5 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XFN VSS GN SN SN sky130_fd_pr__pfet_01v8_lvt w=20 l=10 mult=5 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* W/L = 100/11.5 (5 x 20/11.5) = 8.7 for the headroom window (W/L = 10 left
+* the output under A1/A2's floor at ff_hot_rchigh); 1150 um^2 each for
+* flicker noise and sigma(Vth) about 0.32 mV; bulk tied to source (own well)
+XFP VSS GP SP SP sky130_fd_pr__pfet_01v8_lvt w=20 l=11.5 mult=5 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XFN VSS GN SN SN sky130_fd_pr__pfet_01v8_lvt w=20 l=11.5 mult=5 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---- I_B = 20 uA current sources, degenerated ----------------------------
-* diode unit at I_REF = 10 uA from IB_LS: lvt w = 80, l = 4 (Vdsat ~ 0.1 V),
+* diode unit at I_REF = 10 uA from IB_LS: lvt w = 240, l = 4, in weak
+* inversion (Vdsat 0.09 V at tt, 0.07 V at ss, -40 C; w = 80 had 0.14 and
+* 0.11 V and left the high end of the window 2 mV at ss_cold_rclow),
 * R_D = 25 k (0.25 V at 10 uA; res_high_po w = 2.85 um: 2.06 %/sqrt(w*l*mult)
 * gives 0.06 % sigma per 25 k unit)
 XRDD VDD ED VSS sky130_fd_pr__res_high_po w=2.85 l=218
-XCSD IB_LS IB_LS ED VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* each side: two units (m = mult = 2: a sum of two draws, 640 um^2 in all:
-* sigma(Vth) ~ 0.43 mV -> sigma(dI_B/I_B) ~ 0.15 % with gm*R_D ~ 4.5),
+XCSD IB_LS IB_LS ED VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=4 ad=69.6 as=69.6 pd=480.58 ps=480.58
+* each side: two units (m = mult = 2: a sum of two draws, 1920 um^2 in all:
+* sigma(Vth) ~ 0.25 mV -> sigma(dI_B/I_B) ~ 0.08 % with gm*R_D ~ 3.8 at tt),
 * two 25 k units in parallel
 XRDP1 VDD EP VSS sky130_fd_pr__res_high_po w=2.85 l=218
 XRDP2 VDD EP VSS sky130_fd_pr__res_high_po w=2.85 l=218
-XCSP SP IB_LS EP VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 mult=2 m=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XCSP SP IB_LS EP VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=4 mult=2 m=2 ad=69.6 as=69.6 pd=480.58 ps=480.58
 XRDN1 VDD EN VSS sky130_fd_pr__res_high_po w=2.85 l=218
 XRDN2 VDD EN VSS sky130_fd_pr__res_high_po w=2.85 l=218
-XCSN SN IB_LS EN VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 mult=2 m=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XCSN SN IB_LS EN VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=4 mult=2 m=2 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * ---- R_T: one unit segment each side (w = 1.41, l = 3.13: about 1 k) ----
 XRTP LSP SP VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
@@ -83,7 +95,13 @@ XRTN LSN SN VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 * The units' Vds (VDD - node DP, 0.4-1.1 V) differs from the diode's
 * (|Vgs|, 1.1-1.3 V); with single devices the trim step moved 1.05 % over
 * -40..85 C at ss_cold (trimstep), 0.86 % with the stacks; the top device
-* holds the lower device's drain.
+* holds the lower device's drain. What drift is left is not this array's:
+* at ss_cold_rclow the units' current moves 0.05 % against the diode's over
+* -40..85 C, while the bias block's IU_REF sink moves 0.79 % against I_REF,
+* its drain (this diode's gate, VDD - |Vgs|) rising from 0.38 to 0.56 V, and
+* V(R_REF) 0.11 % (operating points at reltol 1e-6; Design failures, bias
+* and level_shifter). No size here raises that node: w = 0.75 or 3 units
+* move it as much.
 XUD UDM IU_REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=20 mult=200 m=200 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XUDC IU_REF IU_REF UDM VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 mult=200 m=200 ad=0.44 as=0.44 pd=3.58 ps=3.58
 

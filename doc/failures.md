@@ -112,6 +112,38 @@ said):
 - **The window does not fit 0.4 V of degeneration** (second review, case
   1). Fix: 0.25 V of degeneration and an lvt follower at W/L = 10: about
   50 mV left at each end (headroom).
+- **Output under A1/A2's 0.45 V floor at a crossing** (`signoff sim
+  crossings/crossings.toml headroom --corner ff_hot_rchigh`:
+  margin_floor_mv -9.28, INP -250 mV; at ss_cold_rclow the I_B source kept
+  only 2.34 mV, margin_cs_mv). Cause: high resistors cut I_REF at ff, 85 C,
+  where the follower's |Vgs| is least (0.690 V), and low resistors raise
+  it at ss, -40 C (1.012 V): the two ends summed -6.9 mV. Fix:
+  current-source devices w = 80 -> 240 (Vdsat 0.115 -> 0.074 V at
+  ss_cold_rclow: +38.6 mV at the high end) and followers l = 10 -> 11.5
+  (W/L 8.7, whose |Vgs| rises 27.7 mV at ff_hot_rchigh and 20.7 mV at
+  ss_cold_rclow). The same runs after: margin_floor_mv 18.77 at
+  ff_hot_rchigh, margin_cs_mv 20.24 at ss_cold_rclow; at the locked
+  corners margin_cs_mv 65.87 at ss_cold (was 50.69), margin_floor_mv
+  78.37 at ff_hot (was 47.50).
+- **Trim step drift 1.29 % at a crossing** (`signoff sim
+  crossings/crossings.toml trimstep --corner ss_cold_rclow`; limit 1 %).
+  Cause, in two parts. 0.34 points are the solver: at the bench's default
+  reltol (1e-3) the 85 C operating points carry 0.2 to 0.3 uV of error on
+  a 50 uV step (step at code 0: 49.958 uV, 49.791 uV at reltol 1e-6); the
+  same deck with `.option reltol=1e-5 vntol=1e-8` (the offset bench's)
+  reads 0.954 %. The other 0.95 % is the circuit, nearly all of it in the
+  bias block: its IU_REF sink moves 0.79 % against I_REF over -40..85 C
+  (its drain, the trim diode's gate at VDD - |Vgs|, rises 0.38 -> 0.56 V,
+  and the sink's current moves 2.3 to 3.4 % per volt of drain at ss,
+  -40 C), V(R_REF) 0.11 %, and the level shifter's units 0.05 % against
+  their diode (operating points at reltol 1e-6). Not fixed: no size in the
+  level shifter moves that node less (w = 0.75 or 3 units: 0.17 and
+  0.19 V). After the headroom fix above the bench reads 0.954 % at
+  ss_cold_rclow and 1.154 % at tt_hot_lv, where the circuit's drift is
+  0.888 % before and after: the solver's error moved to another corner.
+  Tried outside the level shifter, not adopted: the bias block's three
+  sink top devices (XMNDB, XMNLSB, XMNIUB) at w = 128 read 0.66 % at
+  ss_cold_rclow (reltol 1e-6).
 
 ## ota_fc, integ1 and integ2
 
