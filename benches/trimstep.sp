@@ -47,6 +47,11 @@ XL2 ib_a2 ib_a2 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=
 XL3 ib_a3 ib_a3 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XL4 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XL5 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* tighter tolerances than the default, as in the offset bench: the figure is
+* a share of a 50 uV step, and at the default reltol = 1e-3 the 85 C
+* operating points carried 0.2-0.3 uV of solver error, up to 0.34 points of
+* the drift (Design failures, bias and level_shifter)
+.option reltol=1e-5 vntol=1e-8
 .control
 * the supply of this run, for CMOS-high code levels
 let vh = @VDD[dc]
