@@ -377,7 +377,10 @@ DRC of the script's output (`make -C layout drc`) or in signoff's LVS
   9 us deck then kept Q (no overturn, no unguarded edge, 3.8 % more time
   points). The dc bench counts the edges whose first step is still over
   0.2 ns (clk_edges_unguarded, row clk_edges_guarded; on the 3099a6d
-  records it reads the 10 edges above and no other).
+  records it reads the 10 edges above and no other). The whole dc bench
+  at ff_hot after it (`signoff sim signoff/heitrim.toml dc --corner
+  ff_hot` on commit a01b41f, 2480 s for the longest deck): q_overturned 0,
+  bits_agree 0, clk_edges_unguarded 0, error 0.52 %, agree 0.52 %.
 
 ## the front end's repairs (the shared design review, L1, L3, L4, L5, L9, L10)
 

@@ -39,12 +39,12 @@ run; L1 to L10 name their own runs.
 | # | Finding | Answered by | Status |
 |---|---|---|---|
 | L1 | The residual's misses: (a) a hold from ngspice's transient fallback, (b) A1/A2's PMOS cascode in triode at 1.62 V | (a) trim_op fails when a hold falls back (run_deck.sh strict) and solves each hold at reltol 1e-5 and 1e-4, own row `hold_tolerance` (at most 5 uV); (b) VBPC from a replica of the folding source's drop (design/opamp2s.spice); the per-hold breakdown in Heitrim: the residual, hold by hold | met: residual 97.2 uV worst of 90 searches (ss_cold sample 16, -40 C, 1.62 V), tolerance difference 1.3e-5 uV (`signoff sim signoff/heitrim.toml trim_op --corner tt,ss_cold,ff_hot -j 4`); stretch 80 uV missed by 5 of 90 |
-| L2 | D[1:0] disagrees with BS in the whole channel | The dc bench compares them bit by bit (row `bits_agree`); the output registers now run on the two phases, and the strobed registers are C2MOS flip-flops (Design failures, the modulator's decisions) | bits_agree 0 of 1152 at ff_hot (309 in the CI run of d9cebc7; dc bench at ff_hot on commit c5abd72); every corner in the CI run of this landing |
+| L2 | D[1:0] disagrees with BS in the whole channel | The dc bench compares them bit by bit (row `bits_agree`); the output registers run on the two phases, the strobed registers are C2MOS flip-flops, and the bench's CLK edges are guarded by breakpoints (row `clk_edges_guarded`; Design failures, the modulator's decisions) | bits_agree 0 at ff_hot (dc bench at ff_hot on commit a01b41f; 3 in the CI run of 3099a6d, 309 in that of d9cebc7); every corner in the CI run named in the README |
 | L3 | The PGIA's gain drifts 2 % | RA, RB, RM of one 1 k unit segment in series and parallel, a 64 k string (design/pgia.spice); pgia_gain fed from the bias block, own row `gain_drift` (at most 0.1 %) | met: 0.022 % (tt), 0.032 % (ss_cold), 0.024 % (ff_hot), 0.079 % worst at the crossings (ff_hot_lv) |
 | L4 | Folded front-end noise costs the sndr row its margin | A3 on 10 k; R_F 7.5 k into C_F 10 pF at OUT (a 2 MHz band limit ahead of the sampling switch); the noise bench prints the folded estimate, own row `fold_noise` (at most 7 uV, an estimate from .noise) | met: 5.37 uV (tt), 4.53 / 6.34 uV (ss_cold / ff_hot); the noise row 2.47 to 2.71 uV |
 | L5 | The stability benches test hand copies | pgia's and integ1's/integ2's probed netlists made from design/ by benches/stability.sh, failing when a split point is missing; integ2's differential loop added; each SC CMFB by a common-mode step on the running integrators (bench `cmfb`, own row `cmfb_decay`, at most 0.7 a period) | met: every loop at least 53.5 deg and 12.1 dB at ss_cold and ff_hot; CMFB decay 0.50 to 0.53 a period at every corner and crossing |
 | L6 | CI takes 47 minutes, nearly all in the dc bench | KLU, device bypass and a 1e-15 C charge tolerance in the dc bench's own decks, only the needed nodes saved; the CI time in the README | the dc bench's longest input 1129 s at tt (was 1292 s); the whole CI time in the README |
-| L7 | The comparator's decision is overturned when LATCH falls | The dc bench counts Q's changes after its decision (own row `q_overturned`); LATCH now falls before the early phases rise (281 ps of margin at ff_hot); device bypass off in the dc decks | open: 5 at ff_hot on commit c5abd72, each 0.9 ns before a CLK edge with LATCH low, a numerical flip across the bench's 20 ns step (gone at 1 ns in an 8.5 us deck); in signoff/pending |
+| L7 | The comparator's decision is overturned when LATCH falls | The dc bench counts Q's changes after its decision (own row `q_overturned`); LATCH falls before the early phases rise (281 ps of margin at ff_hot); the overturns left after that were numerical: each on a CLK edge after which ngspice's PULSE source had set no breakpoint at its ramp's end, so one step crossed the ramp; two breakpoint sources now guard every edge, and the bench counts unguarded edges (row `clk_edges_guarded`) | q_overturned 0 at ff_hot (dc bench at ff_hot on commit a01b41f; 4 at ff_hot and 2 at tt in the CI run of 3099a6d); every corner in the CI run named in the README |
 | L8 | The integrators swing past the OTA's range at 1.62 V | The loop rescaled: integ1 a1 = b1 = 0.25 (Ci = 8 pF), integ2 a2 = 0.25, b2 = 0.125; bench `swing` (the crossings) prints the settled peak swings and each OTA's least Vds - Vdsat | integ2 met at every crossing (39 mV worst, ff_hot_lv); integ1 met at tt_hot_lv and ss_cold, missed by 11.3 mV at ff_hot_lv: in signoff/pending (Heitrim: the crossings) |
 | L9 | The op-amp and OTA benches run on an ideal 10 uA | settle, pgia_gain, cmfb, swing and the stability bodies fed from the bias block; the OTA copies' cascodes on their own bias vcpo; bench `biasop`, own row `bias_margin` (at least 50 mV) | met at the locked corners: 71.7 mV (ss_cold); missed at the crossing ff_hot_lv (-147 mV): in signoff/pending |
 | L10 | The headroom bench watches a fixed floor, not the devices | The headroom bench prints Vds - Vdsat of A1/A2's tail, cascode and load, A3's load and tail and the op-amps' other devices, own rows `headroom_a12_*`, `headroom_a3_*`, `headroom_op_rest` | met at every locked corner and crossing (24.8 mV worst, A1/A2's tail at ff_hot_rchigh); the level shifter's fixed-floor row misses by 9.3 mV at ff_hot_rchigh: in signoff/pending |
