@@ -112,6 +112,29 @@ said):
 - **The window does not fit 0.4 V of degeneration** (second review, case
   1). Fix: 0.25 V of degeneration and an lvt follower at W/L = 10: about
   50 mV left at each end (headroom).
+- **Cascodes in triode at 1.62 V and 85 C** (`signoff sim
+  crossings/crossings.toml biasop`: bias_margin -147.4 mV at ff_hot_lv,
+  -94.0 at tt_hot_lv, 22.0 at ss_cold_rclow; XMP4C/XMP5C 147 mV and XMREFC
+  117 mV into triode at ff_hot_lv). Causes: vcp and vcpo came from narrow
+  diodes on the beta multiplier's current, which rises about 1.5 times
+  against I_REF from -40 to 85 C, so the diodes' |Vgs| grew far more than
+  the copies' and left the units 0.25 V of Vds at 85 C; and the W/L = 8
+  unit's Vdsat (0.26 V at ff, 85 C) left no split of the OTA copies'
+  0.43 V that kept 50 mV a device (best 4 mV with the gate swept ideally).
+  Fix: unit lvt 64/2 (same 128 um^2, Vdsat 0.15 V at ff, 85 C), cascode
+  128/1, and one vcp from a replica: a narrow lvt diode on I_REF/2 (a
+  half-width copy of the self-cascoded sinks) plus a quarter of MN1 that
+  keeps vcp off VDD at zero current and charges the cascodes' gates at
+  start-up. After (same commands): 78.2 mV at ff_hot_lv, 98.6 at
+  tt_hot_lv, 83.4 at ss_cold_rclow, 78.1 at ss_cold, 103.2 at
+  ff_hot_rchigh; heitrim.toml biasop 95.0 (tt), 78.1 (ss_cold), 109.7
+  (ff_hot); startup at ss_cold 10.9 us (10.9 before; a 50 nA floor had
+  made it 30.1 us). The copies' currents rose 0.2 to 1.4 % (drain
+  currents in biasop's deck at tt, ss_cold and ff_hot; I_REF by
+  0.2-0.45 % with the V-to-I op-amp's output 0.13 V higher; the OTA copies
+  most, which now sit within 0.2 % of I_REF instead of 0.4-1.3 % under it).
+  The V-to-I loop crosses at 2.8 MHz instead of 1.3 MHz (higher unit gm):
+  phase margin 71-75 deg, 82-83 before (stability at tt, ss_cold, ff_hot).
 
 ## ota_fc, integ1 and integ2
 
