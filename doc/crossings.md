@@ -5,8 +5,11 @@ for each block's shortest bench once, outside CI, at the crossings that
 its ranges allow: slow and cold; fast and hot at the low supply; passives
 against transistors. `make crossings` runs them:
 `signoff run crossings/crossings.toml`, on the schematic (integ1's
-schematic, without the wire loads that its drawing replaced), one run of
-17 minutes on the machine's 8 cores, shared with other runs. Its corners:
+schematic, without the wire loads that its drawing replaced). The record
+below is its run on commit eb34c69 (the dc bench's guard, the level
+shifter's and the bias block's repairs): SIGNOFF PASS, 20 of 20 rows met,
+791 s for the benches on the machine's 8 cores, shared with other runs.
+Its corners:
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -24,26 +27,26 @@ stability (every loop). The table is signoff's own
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| integ1's OTA: least Vds - Vdsat of its tail, sources, cascodes and sinks at full-scale input (shared design review, L8) | at least 0 mV | -11.31 mV | ff_hot_lv | missed on the schematic |
-| integ2's OTA: the same (shared design review, L8) | at least 0 mV | 39.04 mV | ff_hot_lv | met on the schematic |
-| the bias block's copies on their real loads (shared design review, L9) | at least 50 mV | -147.39 mV | ff_hot_lv | missed on the schematic |
-| integ1 settles to 0.05 % (the specification's settle row) | at most 200 ns | 129.72 ns | ss_cold | met on the schematic |
-| the SC CMFB's decay per period (shared design review, L5) | at most 0.7  | 0.52763  | ss_cold_rclow | met on the schematic |
-| D[1:0] pairing (clkgen) | at least 1  | 1  | ss_cold | met on the schematic |
-| non-overlap gap (architecture: 5 ns) | at least 5 ns | 9.48 ns | ff_hot_rchigh | met on the schematic |
-| comparator decision time (architecture: 10 ns) | at most 10 ns | 0.811 ns | ss_cold | met on the schematic |
-| every loop (the specification's row) | at least 45 deg | 51.016 deg | ff_hot_lv | met on the schematic |
+| integ1's OTA: least Vds - Vdsat of its tail, sources, cascodes and sinks at full-scale input (shared design review, L8) | at least 0 mV | 8.2934 mV | ff_hot_lv | met on the schematic |
+| integ2's OTA: the same (shared design review, L8) | at least 0 mV | 55.589 mV | ff_hot_lv | met on the schematic |
+| the bias block's copies on their real loads (shared design review, L9) | at least 50 mV | 78.148 mV | ss_cold | met on the schematic |
+| integ1 settles to 0.05 % (the specification's settle row) | at most 200 ns | 128.66 ns | ss_cold | met on the schematic |
+| the SC CMFB's decay per period (shared design review, L5) | at most 0.7 | 0.52799 | ss_cold_rclow | met on the schematic |
+| D[1:0] pairing (clkgen) | at least 1 | 1 | ss_cold | met on the schematic |
+| non-overlap gap (architecture: 5 ns) | at least 5 ns | 9.734 ns | ff_hot_rchigh | met on the schematic |
+| comparator decision time (architecture: 10 ns) | at most 10 ns | 0.801 ns | ss_cold | met on the schematic |
+| every loop (the specification's row) | at least 45 deg | 51.034 deg | ff_hot_lv | met on the schematic |
 | every loop (the specification's row) | at least 10 dB | 11.991 dB | ss_cold_rclow | met on the schematic |
-| level shifter's systematic offset (design review R1) | at least -100, at most 100 uV | -0.00021648 uV | ff_hot_rchigh | met on the schematic |
-| trim step flat over -40..85 C (design review R7) | at most 1 % | 1.2908 % | ss_cold_rclow | missed on the schematic |
-| level shifter's I_B source (design review R2) | at least 0 mV | 2.3444 mV | ss_cold_rclow | met on the schematic |
-| level shifter's output over A1/A2's floor (design review R2) | at least 0 mV | -9.2791 mV | ff_hot_rchigh | missed on the schematic |
-| A1/A2 tail (shared design review, L10) | at least 0 mV | 24.756 mV | ff_hot_rchigh | met on the schematic |
-| A1/A2 PMOS cascode (shared design review, L1, L10) | at least 0 mV | 109.82 mV | ff_hot_lv | met on the schematic |
-| A1/A2 second-stage load (shared design review, L10) | at least 0 mV | 211.48 mV | ss_cold_rclow | met on the schematic |
-| A3 second-stage load (shared design review, L10) | at least 0 mV | 308.69 mV | ff_hot_lv | met on the schematic |
-| the op-amps' other devices (shared design review, L10) | at least 0 mV | 40.039 mV | ff_hot_rchigh | met on the schematic |
-| each gain's change over -40..85 C (shared design review, L3) | at most 0.1 % | 0.078717 % | ff_hot_lv | met on the schematic |
+| level shifter's systematic offset (design review R1) | at least -100, at most 100 uV | -0.00017408 uV | ff_hot_rchigh | met on the schematic |
+| trim step flat over -40..85 C (design review R7) | at most 1 % | 0.87105 % | ff_hot_lv | met on the schematic |
+| level shifter's I_B source (design review R2) | at least 0 mV | 18.715 mV | ss_cold_rclow | met on the schematic |
+| level shifter's output over A1/A2's floor (design review R2) | at least 0 mV | 19.713 mV | ff_hot_rchigh | met on the schematic |
+| A1/A2 tail (shared design review, L10) | at least 0 mV | 47.511 mV | ff_hot_rchigh | met on the schematic |
+| A1/A2 PMOS cascode (shared design review, L1, L10) | at least 0 mV | 114.61 mV | ff_hot_lv | met on the schematic |
+| A1/A2 second-stage load (shared design review, L10) | at least 0 mV | 188.06 mV | ss_cold_rclow | met on the schematic |
+| A3 second-stage load (shared design review, L10) | at least 0 mV | 308.18 mV | ff_hot_lv | met on the schematic |
+| the op-amps' other devices (shared design review, L10) | at least 0 mV | 52.495 mV | ff_hot_rchigh | met on the schematic |
+| each gain's change over -40..85 C (shared design review, L3) | at most 0.1 % | 0.079405 % | ff_hot_lv | met on the schematic |
 
 Before that run, the swing bench at the crossings found integ1's OTA out
 of its linear range at 1.62 V with the plan's a1 = 0.5 (its PMOS cascode
@@ -52,29 +55,29 @@ half-period ends at +200 mV): the loop was rescaled (a1 = b1 = 0.25,
 a2 = 0.25, b2 = 0.125; Design failures, the crossings), which the run
 above carries.
 
-What the run found, each listed in the pending list until it is mended
-(the rows stay in this configuration):
+The first whole run (on the landing of the corners issue, 17 minutes)
+missed four rows; each stood in the pending list until the run above
+showed it met (Design failures, bias and level_shifter):
 
-- **swing_ota1**: integ1's PMOS cascode (M6) 11.3 mV into triode at
-  ff_hot_lv on the settled half-period ends at +200 mV in, after the
-  rescaling (an earlier run with the schematic's wire loads read
-  +14.1 mV). The folding source keeps 44 mV: the PMOS stack of the folded
-  cascode has about 0.47 V at the OUTP peak, and at ff and 85 C their
-  Vdsat take it all. Next: wider PMOS cascodes and sources (lower Vdsat),
-  or the output common mode under VCM.
-- **bias_margin**: at ff_hot_lv the bias block's cascodes leave
-  saturation: the OTA copies' (XMP4C, XMP5C) 147 mV into triode and the
-  pass device's (XMREFC) 117 mV, so the copies' currents no longer follow
-  the pass device's. The lvt diodes that make vcp and vcpo at 2 uA sit
-  too close to VDD at ff and 85 C, where FB at 1.1 V leaves the pass
-  stack 0.52 V. Next: cascode biases that track the copies' Vdsat (a
-  replica, as opamp2s's VBPC now is), not a fixed diode.
-- **trim_step_flat**: 1.29 % over -40..85 C at ss_cold_rclow (limit 1 %;
-  0.86 % at the locked ss_cold). Low resistors at slow devices move the
-  trim units' sinks' Vds off their diode's.
+- **swing_ota1**: integ1's PMOS cascode (M6) was 11.3 mV into triode at
+  ff_hot_lv on the settled half-period ends at +200 mV in. Met in the run
+  above at +8.3 mV, with no change in integ1: the bias block's OTA copy
+  (IB_OTA1), which feeds this OTA, was itself in triode at that crossing
+  (bias_margin, below). The margin is thin; wider PMOS cascodes and
+  sources, or the output common mode under VCM, would widen it, at the
+  price of redrawing integ1.
+- **bias_margin**: at ff_hot_lv the bias block's cascodes left
+  saturation (the OTA copies 147 mV into triode, the pass device's
+  117 mV): their gates came from diodes on the beta multiplier's current,
+  which rises against I_REF with temperature, and the W/L = 8 units'
+  Vdsat left no split of the OTA copies' stack. Mended: units at W/L 32
+  and one cascode bias from a replica diode on I_REF/2; 78.1 mV worst
+  (ss_cold) in the run above.
+- **trim_step_flat**: 1.29 % at ss_cold_rclow, 0.34 points of it the
+  bench's solver tolerance (now reltol 1e-5, as in the offset bench) and
+  most of the rest the bias block's IU_REF sink; 0.871 % worst (ff_hot_lv)
+  in the run above.
 - **headroom_floor**: the level shifter's output 9.3 mV under A1/A2's
-  0.45 V floor at ff_hot_rchigh (INP -250 mV, INN -50 mV): high resistors
-  raise the degeneration's drop at fast devices, whose follower Vgs is the
-  smallest. A1/A2's own tail keeps 24.8 mV over Vdsat there (row
-  headroom_a12_tail), so the input pair still works; the fixed 0.45 V
-  floor is the plan's estimate, not a device's limit.
+  0.45 V floor at ff_hot_rchigh. Mended: current-source devices three
+  times wider and followers at l = 11.5; 19.7 mV in the run above, and the
+  I_B source keeps 18.7 mV at ss_cold_rclow.

@@ -144,6 +144,11 @@ said):
   Tried outside the level shifter, not adopted: the bias block's three
   sink top devices (XMNDB, XMNLSB, XMNIUB) at w = 128 read 0.66 % at
   ss_cold_rclow (reltol 1e-6).
+  Adopted: the trimstep bench's own tolerance at reltol 1e-5, vntol 1e-8;
+  after it, 0.954 % at ss_cold_rclow, 0.888 % at tt_hot_lv, 0.977 % at
+  ff_hot_lv (`signoff sim crossings/crossings.toml trimstep --corner C`
+  on commit 187b040), and 0.871 % worst with the bias block's repair
+  below (make crossings on commit eb34c69).
 - **Cascodes in triode at 1.62 V and 85 C** (`signoff sim
   crossings/crossings.toml biasop`: bias_margin -147.4 mV at ff_hot_lv,
   -94.0 at tt_hot_lv, 22.0 at ss_cold_rclow; XMP4C/XMP5C 147 mV and XMREFC
@@ -271,6 +276,10 @@ Met while building them (settle, integ_tf, stability body, --samples 0):
   integ2 a2 = 0.25, b2 = 0.125 (Cdac = 0.5 pF), which keeps the noise
   transfer (b2 = 2 a2 b1) and the input's full scale, halves X1 and
   quarters X2 against the plan.
+  The whole crossings run after it still read M6 11.3 mV into triode at
+  ff_hot_lv (row swing_ota1, listed); the run on commit eb34c69, after
+  the bias block's repair (its OTA copies had been in triode at that
+  crossing), read +8.3 mV with integ1 unchanged (Heitrim: the crossings).
 
 ## integ1 layout
 
