@@ -147,7 +147,7 @@ said):
   Adopted: the trimstep bench's own tolerance at reltol 1e-5, vntol 1e-8;
   after it, 0.954 % at ss_cold_rclow, 0.888 % at tt_hot_lv, 0.977 % at
   ff_hot_lv (`signoff sim crossings/crossings.toml trimstep --corner C`
-  on commit 187b040), and 0.871 % worst with the bias block's repair
+  on commit 187b040 with that tolerance, committed after it), and 0.871 % worst with the bias block's repair
   below (make crossings on commit eb34c69).
 - **Cascodes in triode at 1.62 V and 85 C** (`signoff sim
   crossings/crossings.toml biasop`: bias_margin -147.4 mV at ff_hot_lv,
