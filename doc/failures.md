@@ -548,6 +548,16 @@ with one device changed, not kept):
   tt): a term taken as a run's noise over the quantisation run's, when both
   carried the measured branch mismatch, came out negative (noise dithers the
   folded tones). Fix: the terms run on branches set to their mean.
+- **agree 1.04 % after the front end's repairs** (clean-clone CI run of
+  commit 81a93e2: tt and ff_hot; 0.52 % at ss_cold). At -150 mV the
+  transistors counted 119 of 384 ones and the model 121; on a01b41f,
+  before the level shifter's and the bias block's repairs, the
+  transistors counted 120 at ff_hot and the model 121 (0.52 %). The
+  figure moves in one-count steps of 0.52 %, so the row admits one count.
+  Cause not yet found: which change of the repairs moved the transistors'
+  count (the level shifter's gain, 0.9967 against 0.9969 before, or a
+  bias current 0.2-1.4 % higher), and whether the model's block runs
+  follow it. Open, in signoff/pending.
 
 ## integ1's branches after extraction
 
