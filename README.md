@@ -91,7 +91,9 @@ eb34c69 (Heitrim: the crossings).
 
 CI time: the dc bench is nearly all of it, nine ngspice processes of 446 us
 each (5266 to 5677 s for the longest deck of a corner, sharing 8 cores with
-the other benches); heitrim.toml's spec check took 5969 s, over the
+the other benches); heitrim.toml's spec check took 5969 s, its faults
+check 649 s (3 of 3 caught), and the whole `.ci/run` about 116 minutes
+(exit 2, from heitrim.toml's FAIL), over the
 specification's 30 minutes and the 40 minutes that the review (L6) aimed
 at.
 
