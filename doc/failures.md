@@ -554,10 +554,14 @@ with one device changed, not kept):
   before the level shifter's and the bias block's repairs, the
   transistors counted 120 at ff_hot and the model 121 (0.52 %). The
   figure moves in one-count steps of 0.52 %, so the row admits one count.
-  Cause not yet found: which change of the repairs moved the transistors'
-  count (the level shifter's gain, 0.9967 against 0.9969 before, or a
-  bias current 0.2-1.4 % higher), and whether the model's block runs
-  follow it. Open, in signoff/pending.
+  Read from that run: the model's own parameters at tt (front-end gain
+  0.99681, input against DAC branch gain 0.2501 / 0.2515, reference
+  0.39829 V; its model_agree log) give a linear estimate of 120.3 ones:
+  the transistors sit 1.3 counts under it and the model 0.7 over it, each
+  within the one-count spread that a plain count over 384 bits carries
+  from the integrators' states at the window's edges. The row's limit is
+  thus two counts' difference away; a count of finer resolution (more
+  bits, or a weighted count) is not yet tried. Open, in signoff/pending.
 
 ## integ1's branches after extraction
 
