@@ -157,9 +157,11 @@ signoff/pending lists what is not met, each with its figure and reason:
 - agree (the specification's row, model against transistors, at most
   1 %): 1.04 % at tt and ff_hot, 0.52 % at ss_cold. At -150 mV the
   transistors counted 119 of 384 ones and the model 121; the figure moves
-  in steps of one count (0.52 %). It was 0.52 % at every corner before
-  the level shifter's and the bias block's repairs of this stop; which of
-  their changes moved the transistors' count is not yet analysed.
+  in steps of one count (0.52 %). The model's own parameters give a
+  linear estimate of 120.3 ones: each side is within the one-count spread
+  that a plain count over 384 bits carries from the integrators' states
+  (Design failures, the model's block runs). It was 0.52 % at every corner
+  before the level shifter's and the bias block's repairs of this stop.
 - The stretch rows (80 uV residual: 85.7 uV; 76 dB SNDR: 70.77 dB) are
   printed and missed; they gate nothing.
 
