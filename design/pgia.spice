@@ -55,6 +55,8 @@
 * pfet_01v8_lvt (conducts at the 1.1 V top of the inverting inputs, where the
 * NMOS is weak at 1.62 V). Junction areas: ad = as = 0.29 um * w.
 .subckt pgia LSP LSN OUT VCM S1 S8 S64 S1B S8B S64B IB_A1 IB_A2 IB_A3 VDD VSS
+* A1, A2: the input pair's op-amps (opamp2s, sized in its own file), each
+* a non-inverting stage on one side of the shared string below
 XA1 LSP inn1 o1 IB_A1 VDD VSS opamp2s
 XA2 LSN inn2 o2 IB_A2 VDD VSS opamp2s
 

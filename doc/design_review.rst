@@ -41,8 +41,12 @@ and ff_hot in the whole sign-off run. In the whole-channel dc bench, D[1:0]
 still disagrees with BS (287 of 1152 bits at tt, with that bench's 20 ns
 largest step, against clkgen_tim's 0.2 ns); that row is open and listed.
 
-Status: fixed in clkgen; the whole-channel comparison is still open and
-listed (signoff/pending: ``bits_agree``).
+Status when this review was written: fixed in clkgen; the whole-channel
+comparison open and listed (signoff/pending: ``bits_agree``). Answered
+since: bits_agree 0 at every corner in the clean-clone CI run of commit
+81a93e2 (output registers on the phases, C2MOS strobed registers, and the
+dc bench's CLK edges guarded; Design failures, the modulator's
+decisions); no longer in the pending list.
 
 3. SNDR budget without the amplifier noise that sampling folds
 ---------------------------------------------------------------
@@ -61,4 +65,8 @@ as white). A3's wide noise bandwidth, or a band limit at OUT, is where the
 fix lies. The model, which is to fold this noise and from which the
 sndr row is judged, is not built yet; the rule is in its pending row.
 
-Status: still open, and listed (signoff/pending: ``model``).
+Status when this review was written: open, and listed (signoff/pending:
+``model``). Answered since: OUT is band-limited (review L4, own row
+``fold_noise``, 6.33 uV worst at ff_hot) and the model folds that noise
+into the sndr row (70.77 dB worst, ff_hot), both in the clean-clone CI
+run of commit 81a93e2; no longer in the pending list.

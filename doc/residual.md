@@ -6,6 +6,12 @@ process corner and each of 30 mismatch samples, the trim code is chosen at
 and 85 C and at 1.62, 1.8 and 1.98 V; the residual is the worst |offset|
 over the nine holds, input-referred at gain 64.
 
+The latest figure: 85.7 uV worst of 90 (ss_cold, sample 26) in the
+clean-clone CI run of commit 81a93e2, after the level shifter's and the
+bias block's repairs of the crossings (Heitrim: datasheet). The breakdown
+hold by hold below is from the earlier run named next, before those
+repairs; it has not been redone on that run's logs.
+
 Run: `signoff sim signoff/heitrim.toml trim_op --corner tt,ss_cold,ff_hot -j 4`
 (30 samples at each corner, 90 searches, schematic), on the front end of
 the shared design review's repairs L1 and L10 (opamp2s's cascode biased

@@ -13,12 +13,12 @@ run; L1 to L10 name their own runs.
 | # | Finding | Answered by | Status |
 |---|---|---|---|
 | R1 | Followers carried unequal currents at every code | Each side has its own 255-unit array; side N fixed at 128 (design/level_shifter.spice). Bench `sysoffset`, own row `sys_offset` (at most 100 uV, every corner) | met: 0.40 uV worst (tt) |
-| R2 | The level shifter's window closed at the crossings | I_B enters at the source, R_T carries only trim current, lvt followers and A1/A2 pairs. Bench `headroom`: INP at +-250 mV with INN at -50, 0, +50 mV (second review, case 1); own rows `headroom_source`, `headroom_floor` | met: 50.7 mV (source, ss_cold), 48.3 mV (floor, ff_hot); degeneration is 0.25 V, not the plan's 0.4 V, which the window does not allow |
+| R2 | The level shifter's window closed at the crossings | I_B enters at the source, R_T carries only trim current, lvt followers and A1/A2 pairs. Bench `headroom`: INP at +-250 mV with INN at -50, 0, +50 mV (second review, case 1); own rows `headroom_source`, `headroom_floor` | met: 64.2 mV (source, ss_cold), 79.0 mV (floor, ff_hot) in the clean-clone CI run of 81a93e2; at the crossings 18.7 and 19.7 mV (make crossings on eb34c69, after the level shifter's repair); degeneration is 0.25 V, not the plan's 0.4 V, which the window does not allow |
 | R3 | A1/A2's common-mode loop unstable at gains 8 and 64 | 4 pF from each A1/A2 output to its inverting input. Stability body for pgia breaks both loops together and prints CM and DM margins at gains 1, 8, 64, and A3 | met: the probed netlist is now made from design/pgia.spice (L5); worst 53.5 deg (ff_hot), 12.1 dB (ss_cold) over all loops (`signoff sim signoff/heitrim.toml stability --corner ss_cold,ff_hot`, this round) |
 | R4 | D[1:0] registered on the deciding edge | clkgen catches each bit on the phase that follows its decision and moves a_k and b_k together (second review, case 2). The dc bench counts from BS and from D[1:0]; own rows `bits_agree` (no bit differs) and `d_pairing` (clkgen_tim, known pattern) | clkgen_tim: met at every corner. dc bench: see L2 |
 | R5 | SNDR budget left out terms | The model bench prints each term (quantisation, kT/C, front end, branch mismatch) and the SNDR in both mismatch directions (Heitrim: the real-number model) | sndr 72.18 dB at tt, 70.26 dB at ff_hot (model bench on the redrawn integ1); every corner in the CI run of this landing |
 | R6 | The residual's drift line was too small | trim_op prints the residual at each of the nine holds (a note line names its temperature and supply) and the worst | printed, and met: 97.2 uV worst of 90 searches (see L1; Heitrim: the residual, hold by hold) |
-| R7 | Trim step not flat with temperature | R_REF is 40 segments of R_T's unit (design/bias.spice). Bench `trimstep`, own row `trim_step_flat` (at most 1 % over -40..85 C) | met: 0.86 % worst (ss_cold) |
+| R7 | Trim step not flat with temperature | R_REF is 40 segments of R_T's unit (design/bias.spice). Bench `trimstep`, own row `trim_step_flat` (at most 1 % over -40..85 C) | met: 0.82 % worst (ss_cold, clean-clone CI run of 81a93e2); 0.87 % worst at the crossings (make crossings on eb34c69) |
 | R8 | Trim DAC's DNL and the search's last step | Long strong-inversion units, one instance per bit with mult; bench `trimdnl` over 30 samples, own row `trim_dnl`; trim_op ends with a neighbour check | met: 0.455 LSB worst of 30 samples (tt); the trim logic's search is later work |
 | R9 | Production search could end two steps off | rtl/trim_ctrl.sv: the last three bits on four 256-bit counts summed, a neighbour check, a tie rule; tb/tb_trim.sv holds the final code within one step of the model's optimum over 23 offsets (Heitrim: the trim logic) | logic_bench 0 failures (logic bench at tt, around the model) |
 | R10 | Bias could stay off if the reference came late | The V-to-I's op-amp runs on a beta multiplier with an always-armed start-up. Bench `startup`: 10 us and 1 ms ramps, reference with the supply and 100 us late | met: 10.8 us worst (ss_cold) |
@@ -45,9 +45,9 @@ run; L1 to L10 name their own runs.
 | L5 | The stability benches test hand copies | pgia's and integ1's/integ2's probed netlists made from design/ by benches/stability.sh, failing when a split point is missing; integ2's differential loop added; each SC CMFB by a common-mode step on the running integrators (bench `cmfb`, own row `cmfb_decay`, at most 0.7 a period) | met: every loop at least 53.5 deg and 12.1 dB at ss_cold and ff_hot; CMFB decay 0.50 to 0.53 a period at every corner and crossing |
 | L6 | CI takes 47 minutes, nearly all in the dc bench | KLU, device bypass and a 1e-15 C charge tolerance in the dc bench's own decks, only the needed nodes saved; the CI time in the README | the dc bench's longest input 1129 s at tt (was 1292 s); the whole CI time in the README |
 | L7 | The comparator's decision is overturned when LATCH falls | The dc bench counts Q's changes after its decision (own row `q_overturned`); LATCH falls before the early phases rise (281 ps of margin at ff_hot); the overturns left after that were numerical: each on a CLK edge after which ngspice's PULSE source had set no breakpoint at its ramp's end, so one step crossed the ramp; two breakpoint sources now guard every edge, and the bench counts unguarded edges (row `clk_edges_guarded`) | q_overturned 0 at ff_hot (dc bench at ff_hot on commit a01b41f; 4 at ff_hot and 2 at tt in the CI run of 3099a6d); every corner in the CI run named in the README |
-| L8 | The integrators swing past the OTA's range at 1.62 V | The loop rescaled: integ1 a1 = b1 = 0.25 (Ci = 8 pF), integ2 a2 = 0.25, b2 = 0.125; bench `swing` (the crossings) prints the settled peak swings and each OTA's least Vds - Vdsat | integ2 met at every crossing (39 mV worst, ff_hot_lv); integ1 met at tt_hot_lv and ss_cold, missed by 11.3 mV at ff_hot_lv: in signoff/pending (Heitrim: the crossings) |
-| L9 | The op-amp and OTA benches run on an ideal 10 uA | settle, pgia_gain, cmfb, swing and the stability bodies fed from the bias block; the OTA copies' cascodes on their own bias vcpo; bench `biasop`, own row `bias_margin` (at least 50 mV) | met at the locked corners: 71.7 mV (ss_cold); missed at the crossing ff_hot_lv (-147 mV): in signoff/pending |
-| L10 | The headroom bench watches a fixed floor, not the devices | The headroom bench prints Vds - Vdsat of A1/A2's tail, cascode and load, A3's load and tail and the op-amps' other devices, own rows `headroom_a12_*`, `headroom_a3_*`, `headroom_op_rest` | met at every locked corner and crossing (24.8 mV worst, A1/A2's tail at ff_hot_rchigh); the level shifter's fixed-floor row misses by 9.3 mV at ff_hot_rchigh: in signoff/pending |
+| L8 | The integrators swing past the OTA's range at 1.62 V | The loop rescaled: integ1 a1 = b1 = 0.25 (Ci = 8 pF), integ2 a2 = 0.25, b2 = 0.125; bench `swing` (the crossings) prints the settled peak swings and each OTA's least Vds - Vdsat | met at every crossing (make crossings on eb34c69): integ1 8.3 mV worst, integ2 55.6 mV, both at ff_hot_lv; integ1 was 11.3 mV into triode there before the bias block's repair (Heitrim: the crossings) |
+| L9 | The op-amp and OTA benches run on an ideal 10 uA | settle, pgia_gain, cmfb, swing and the stability bodies fed from the bias block; every copy's cascode on one replica bias that tracks the copies' Vdsat; bench `biasop`, own row `bias_margin` (at least 50 mV) | met: 78.2 mV (ss_cold, clean-clone CI run of 81a93e2); at the crossings 78.2 mV worst (make crossings on eb34c69; -147 mV at ff_hot_lv before the bias block's repair) |
+| L10 | The headroom bench watches a fixed floor, not the devices | The headroom bench prints Vds - Vdsat of A1/A2's tail, cascode and load, A3's load and tail and the op-amps' other devices, own rows `headroom_a12_*`, `headroom_a3_*`, `headroom_op_rest` | met at every locked corner and crossing (make crossings on eb34c69: 47.5 mV worst, A1/A2's tail at ff_hot_rchigh); the level shifter's fixed-floor row, 9.3 mV short at ff_hot_rchigh before the level shifter's repair, 19.7 mV after it |
 
 The figures of L3, L4, L5 and L10 at the locked corners are from `signoff sim
 signoff/heitrim.toml headroom pgia_gain noise biasop stability sysoffset
