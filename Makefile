@@ -32,7 +32,6 @@
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
-CONFIGS := signoff/integ1.toml signoff/heitrim.toml
 B ?= dc
 C ?= tt
 
@@ -85,9 +84,19 @@ test: netlist
 layout:
 	$(MAKE) -C layout
 
+# integ1's configuration runs beside heitrim's (its three settle runs would
+# leave most cores idle alone); its output follows heitrim's, and each
+# verdict counts
 signoff: layout netlist
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@rm -f build/integ1.signoff.log build/integ1.signoff.rc
+	@( $(SIGNOFF) run signoff/integ1.toml > build/integ1.signoff.log 2>&1; \
+	   echo $$? > build/integ1.signoff.rc ) & \
+	echo "== signoff run signoff/heitrim.toml"; $(SIGNOFF) run signoff/heitrim.toml; rc=$$?; \
+	wait; echo "== signoff run signoff/integ1.toml (run beside heitrim's)"; \
+	cat build/integ1.signoff.log; \
+	test -s build/integ1.signoff.rc || { echo "signoff: integ1's run left no exit code" >&2; exit 1; }; \
+	test $$rc = 0 && test "$$(cat build/integ1.signoff.rc)" = 0
 
 check: test signoff
 

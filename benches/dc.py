@@ -188,10 +188,19 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     body = open(os.path.join(ROOT, "benches", "dc_body.sp")).read()
 
-    with ThreadPoolExecutor(max_workers=3) as ex:
+    # the three decks and, beside them, the model's block runs (they share
+    # nothing: the blocks' decks are their own), so that the block runs no
+    # longer follow the longest deck
+    with ThreadPoolExecutor(max_workers=4) as ex:
         futs = [ex.submit(run_one, vin, tag, header, netlist, body, outdir, corner)
                 for vin, tag in VINS]
+        fut_blocks = ex.submit(model_blocks.measure, outdir)
         results = [f.result() for f in futs]
+        try:
+            params, _, _, _ = fut_blocks.result()
+            blocks_err = None
+        except (model_blocks.BlockError, OSError) as e:
+            params, blocks_err = None, e
     for tag, wd, secs, err in results:
         if err:
             fail(f"input {tag}: {err}")
@@ -243,7 +252,8 @@ def main():
 
     # the model at the same inputs, from the same reset, its noise off
     try:
-        params, _, _, _ = model_blocks.measure(outdir)
+        if blocks_err is not None:
+            raise blocks_err
         dens_model = hook.agree_densities(params, os.path.join(outdir, "model_agree"),
                                           inputs=[v for v, _ in VINS])
     except (model_blocks.BlockError, hook.ModelError, OSError) as e:

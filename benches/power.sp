@@ -1,8 +1,10 @@
 power: the whole channel at gain 64, modulator running
 * The specification's power row: power from every supply and reference pin
-* that the bench drives (VDDA, VDDD, VREFP, VREFN, VCM), averaged over 100 us
-* of a running transient (15 us to 115 us after the start; RSTN released at
-* 4.5 us), gain 64 (G = 10), inputs at 0 V, code 128.
+* that the bench drives (VDDA, VDDD, VREFP, VREFN, VCM), averaged over 20
+* whole clock periods of a running transient (15.625 us to 54.6875 us after
+* the start, 8 to 28 periods; RSTN released at 4.5 us), gain 64 (G = 10),
+* inputs at 0 V, code 128. Whole periods, so that each phase counts as often
+* as the others.
 * Each pin's power is what its bench source delivers, V * I, averaged; a pin
 * that sinks current (VREFN takes I_REF through R_REF) counts negative, so
 * p_mw is the net power that the macro takes from the bench.
@@ -46,13 +48,15 @@ CD0 D0 0 10f
 
 .control
 save vdda#branch vddd#branch vrp#branch vrn#branch vcms#branch vdda vddd vrps vrns vcmss
-tran 20n 115u
+* KLU, as in the dc bench (transient only); the default charge tolerance
+option klu
+tran 20n 54.6875u
 let pa = -v(vdda)*vdda#branch
 let pd = -v(vddd)*vddd#branch
 let pr = -v(vrps)*vrp#branch - v(vrns)*vrn#branch - v(vcmss)*vcms#branch
-meas tran pa_avg AVG pa FROM=15u TO=115u
-meas tran pd_avg AVG pd FROM=15u TO=115u
-meas tran pr_avg AVG pr FROM=15u TO=115u
+meas tran pa_avg AVG pa FROM=15.625u TO=54.6875u
+meas tran pd_avg AVG pd FROM=15.625u TO=54.6875u
+meas tran pr_avg AVG pr FROM=15.625u TO=54.6875u
 let p_vdda_mw = pa_avg*1e3
 let p_vddd_mw = pd_avg*1e3
 let p_ref_mw = pr_avg*1e3

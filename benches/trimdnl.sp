@@ -17,15 +17,21 @@ RRN vrn_s vrefn 100
 VIN in_s 0 0
 RINP in_s inp 50
 RINN in_s inn 50
-* TRIM pins from CMOS-level sources through 1 k; SHORT low
-VT7 t7_s 0 0
-VT6 t6_s 0 0
-VT5 t5_s 0 0
-VT4 t4_s 0 0
-VT3 t3_s 0 0
-VT2 t2_s 0 0
-VT1 t1_s 0 0
-VT0 t0_s 0 0
+* TRIM pins through 1 k; SHORT low
+* the code: one source swept 0..255 by a DC sweep (each point starts from
+* the last one's solution, where 256 separate operating points each began
+* from nothing); each TRIM pin is its bit of the code at CMOS levels,
+* 0 or VDD (the 0.5 keeps floor() off the integers' rounding)
+VCODE code 0 0
+RCODE code 0 1G
+BT7 t7_s 0 V = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+BT6 t6_s 0 V = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+BT5 t5_s 0 V = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+BT4 t4_s 0 V = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+BT3 t3_s 0 V = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+BT2 t2_s 0 V = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+BT1 t1_s 0 V = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+BT0 t0_s 0 V = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 RT7 t7_s t7 1k
 RT6 t6_s t6 1k
 RT5 t5_s t5 1k
@@ -45,48 +51,14 @@ XL2 ib_a2 ib_a2 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=
 XL3 ib_a3 ib_a3 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XL4 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XL5 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* tolerances as in the trimstep bench: at ngspice's defaults the solver's
+* error moved a sample's worst DNL by up to 0.022 LSB (30 samples at tt);
+* at these, reltol 1e-6 and vntol 1e-9 give the same to 2e-6 LSB
+.option reltol=1e-5 vntol=1e-8
 .control
-* the supply of this run, for CMOS-high code levels
-let vh = @VDD[dc]
-let vc = vector(256)
-let k = 0
-let codes = vector(256)
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99 100 101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120 121 122 123 124 125 126 127 128 129 130 131 132 133 134 135 136 137 138 139 140 141 142 143 144 145 146 147 148 149 150 151 152 153 154 155 156 157 158 159 160 161 162 163 164 165 166 167 168 169 170 171 172 173 174 175 176 177 178 179 180 181 182 183 184 185 186 187 188 189 190 191 192 193 194 195 196 197 198 199 200 201 202 203 204 205 206 207 208 209 210 211 212 213 214 215 216 217 218 219 220 221 222 223 224 225 226 227 228 229 230 231 232 233 234 235 236 237 238 239 240 241 242 243 244 245 246 247 248 249 250 251 252 253 254 255
-  let c = $code
-    let b7 = floor(c/128)
-    let c = c - 128*b7
-    let b6 = floor(c/64)
-    let c = c - 64*b6
-    let b5 = floor(c/32)
-    let c = c - 32*b5
-    let b4 = floor(c/16)
-    let c = c - 16*b4
-    let b3 = floor(c/8)
-    let c = c - 8*b3
-    let b2 = floor(c/4)
-    let c = c - 4*b2
-    let b1 = floor(c/2)
-    let b0 = c - 2*b1
-    let u7 = b7*vh
-    let u6 = b6*vh
-    let u5 = b5*vh
-    let u4 = b4*vh
-    let u3 = b3*vh
-    let u2 = b2*vh
-    let u1 = b1*vh
-    let u0 = b0*vh
-    alter VT7 dc = $&u7
-    alter VT6 dc = $&u6
-    alter VT5 dc = $&u5
-    alter VT4 dc = $&u4
-    alter VT3 dc = $&u3
-    alter VT2 dc = $&u2
-    alter VT1 dc = $&u1
-    alter VT0 dc = $&u0
-  op
-  let vc[k] = v(lsp) - v(lsn)
-  let k = k + 1
-end
+dc VCODE 0 255 1
+let vc = v(lsp) - v(lsn)
+let k = length(vc)
 if k < 256
   echo "note: only $&k of 256 codes ran"
   quit 1
@@ -110,12 +82,7 @@ echo "dnl_lsb = $&dnl_lsb"
 echo "dnl_code = $&dnl_code"
 echo "trim_lsb_uv = $&trim_lsb_uv"
 * every code's LSP - LSN for the datasheet's plot (doc/plots/trimstep.py):
-* code and V in trim_codes.txt in the run's folder (a plot of its own, whose
-* scale is the code)
-setplot new
-let code = vector(256)
-let vdiff = const.vc
-setscale code
-wrdata trim_codes.txt vdiff
+* the sweep's code and V in trim_codes.txt in the run's folder
+wrdata trim_codes.txt vc
 .endc
 .end

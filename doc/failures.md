@@ -414,6 +414,40 @@ DRC of the script's output (`make -C layout drc`) or in signoff's LVS
   ff_hot` on commit a01b41f, 2480 s for the longest deck): q_overturned 0,
   bits_agree 0, clk_edges_unguarded 0, error 0.52 %, agree 0.52 %.
 
+- **Looser transient settings in the dc decks corrupt the bits** (L6,
+  the CI time). The clean-clone CI run of commit 81a93e2 ran past CI's two
+  hours: its nine dc decks took 5266 to 5965 s each, sharing 8 cores with
+  every other bench. The tt deck at 0 mV as that run wrote it, cut to
+  40 us and run alone: 222 s of ngspice user time, 16851 time points, 2/3
+  of them within 30 ns of a CLK edge (switching logic and latches). Cheaper
+  settings, each run alone on the same 40 us (user time): the default
+  charge tolerance 1e-14 C, 127 s; that with bypass=1, 111 s; trtol 20,
+  84 s; trtol 40 with a 100 ns largest step, 53 s; that with reltol
+  3e-3, 38 s. Each was then run whole (446 us, the three inputs at tt)
+  against the CI run's bits: with reltol 3e-3, D[1:0] against BS 42 and
+  74 bits and a Q overturned, and the 0 mV stream (0110 repeated) lost
+  from its second bit; trtol 40, 12 to 23 bits against BS; the default
+  charge tolerance with bypass=1, 15 to 36 overturns and 41 to 66 bits
+  against BS; the default charge tolerance alone (bypass=0), 5 overturns
+  and 38 bits against BS at +150 mV. Every one of them lets a latch or a
+  register flip with nothing driving it (shared design review, L2 and
+  L7), so the decks keep KLU, bypass=0 and the 1e-15 C charge tolerance:
+  about 2480 s of one core each (11.15 times the 40 us cut), which no
+  option tried shortens. The CI time is cut elsewhere instead: the model's
+  block runs start beside the decks, not after them; the power bench
+  averages 20 whole periods (39 us, not 100 us) with KLU (1.5766 mW at tt,
+  1.5765 before); trimdnl takes its 256 codes as one DC sweep, each point
+  from the last one's solution (30 samples at tt in 16 s on 8 cores, about
+  2000 s of one core before), at reltol 1e-5 and vntol 1e-8: at the
+  defaults the solver's error had moved a sample's worst DNL by up to
+  0.022 LSB (worst sample 0.4175 LSB, 0.4176 before; reltol 1e-6 gives the
+  same to 2e-6 LSB); integ1's configuration runs beside heitrim's. The
+  machine's cores do not share well: 8 copies of the 40 us cut at once took
+  232 to 262 s of user time each (222 s alone), and 15 copies at once had
+  each spent over 305 s and not finished at 590 s, so the CI run of
+  81a93e2, with 14 to 16 ngspice processes on 8 cores for most of its
+  first hour, lost about a third of its throughput to the sharing.
+
 ## the front end's repairs (the shared design review, L1, L3, L4, L5, L9, L10)
 
 Met while mending opamp2s and pgia (signoff sim with --samples 0 unless a
