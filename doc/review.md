@@ -43,7 +43,7 @@ run; L1 to L10 name their own runs.
 | L3 | The PGIA's gain drifts 2 % | RA, RB, RM of one 1 k unit segment in series and parallel, a 64 k string (design/pgia.spice); pgia_gain fed from the bias block, own row `gain_drift` (at most 0.1 %) | met: 0.022 % (tt), 0.032 % (ss_cold), 0.024 % (ff_hot), 0.079 % worst at the crossings (ff_hot_lv) |
 | L4 | Folded front-end noise costs the sndr row its margin | A3 on 10 k; R_F 7.5 k into C_F 10 pF at OUT (a 2 MHz band limit ahead of the sampling switch); the noise bench prints the folded estimate, own row `fold_noise` (at most 7 uV, an estimate from .noise) | met: 5.37 uV (tt), 4.53 / 6.34 uV (ss_cold / ff_hot); the noise row 2.47 to 2.71 uV |
 | L5 | The stability benches test hand copies | pgia's and integ1's/integ2's probed netlists made from design/ by benches/stability.sh, failing when a split point is missing; integ2's differential loop added; each SC CMFB by a common-mode step on the running integrators (bench `cmfb`, own row `cmfb_decay`, at most 0.7 a period) | met: every loop at least 53.5 deg and 12.1 dB at ss_cold and ff_hot; CMFB decay 0.50 to 0.53 a period at every corner and crossing |
-| L6 | CI takes 47 minutes, nearly all in the dc bench | KLU, device bypass and a 1e-15 C charge tolerance in the dc bench's own decks, only the needed nodes saved; the CI time in the README | the dc bench's longest input 1129 s at tt (was 1292 s); the whole CI time in the README |
+| L6 | CI takes 47 minutes, nearly all in the dc bench | KLU and only the needed nodes in the dc decks (bypass off and a 1e-15 C charge tolerance, which the bits need: Design failures, the modulator's decisions); the model's block runs beside the decks; power over 20 whole periods; trimdnl as one DC sweep; integ1's configuration beside heitrim's; the CI time in the README | missed: the whole `.ci/run` 5492 s (clean-clone CI run of 1251181; 116 minutes in that of 81a93e2), against the aim of 40 minutes; in signoff/pending |
 | L7 | The comparator's decision is overturned when LATCH falls | The dc bench counts Q's changes after its decision (own row `q_overturned`); LATCH falls before the early phases rise (281 ps of margin at ff_hot); the overturns left after that were numerical: each on a CLK edge after which ngspice's PULSE source had set no breakpoint at its ramp's end, so one step crossed the ramp; two breakpoint sources now guard every edge, and the bench counts unguarded edges (row `clk_edges_guarded`) | q_overturned 0 at ff_hot (dc bench at ff_hot on commit a01b41f; 4 at ff_hot and 2 at tt in the CI run of 3099a6d); every corner in the CI run named in the README |
 | L8 | The integrators swing past the OTA's range at 1.62 V | The loop rescaled: integ1 a1 = b1 = 0.25 (Ci = 8 pF), integ2 a2 = 0.25, b2 = 0.125; bench `swing` (the crossings) prints the settled peak swings and each OTA's least Vds - Vdsat | met at every crossing (make crossings on eb34c69): integ1 8.3 mV worst, integ2 55.6 mV, both at ff_hot_lv; integ1 was 11.3 mV into triode there before the bias block's repair (Heitrim: the crossings) |
 | L9 | The op-amp and OTA benches run on an ideal 10 uA | settle, pgia_gain, cmfb, swing and the stability bodies fed from the bias block; every copy's cascode on one replica bias that tracks the copies' Vdsat; bench `biasop`, own row `bias_margin` (at least 50 mV) | met: 78.2 mV (ss_cold, clean-clone CI run of 81a93e2); at the crossings 78.2 mV worst (make crossings on eb34c69; -147 mV at ff_hot_lv before the bias block's repair) |
