@@ -435,8 +435,8 @@ DRC of the script's output (`make -C layout drc`) or in signoff's LVS
   about 2480 s of one core each (11.15 times the 40 us cut), which no
   option tried shortens. The CI time is cut elsewhere instead: the model's
   block runs start beside the decks, not after them; the power bench
-  averages 20 whole periods (39 us, not 100 us) with KLU (1.5766 mW at tt,
-  1.5765 before); trimdnl takes its 256 codes as one DC sweep, each point
+  averages 20 whole periods (39 us, not 100 us) with KLU (1.5766 mW at tt in the
+  clean-clone CI run of 1251181, 1.5765 in that of 81a93e2); trimdnl takes its 256 codes as one DC sweep, each point
   from the last one's solution (30 samples at tt in 16 s on 8 cores,
   `signoff sim signoff/heitrim.toml trimdnl --corner tt` on the tree of
   commit 1251181; about 2000 s of one core before, the same bench on
@@ -444,8 +444,8 @@ DRC of the script's output (`make -C layout drc`) or in signoff's LVS
   defaults the solver's error had moved a sample's worst DNL by up to
   0.022 LSB (worst sample 0.4175 LSB, 0.4176 before; reltol 1e-6 gives the
   same to 2e-6 LSB); integ1's configuration runs beside heitrim's. The
-  machine's cores do not share well (scratch runs of that 40 us cut, by
-  hand, on this machine): 8 copies at once took
+  machine's cores do not share well (scratch runs of that 40 us cut,
+  ngspice alone, outside signoff): 8 copies at once took
   232 to 262 s of user time each (222 s alone), and 15 copies at once had
   each spent over 305 s and not finished at 590 s, so the CI run of
   81a93e2, with 14 to 16 ngspice processes on 8 cores for most of its
