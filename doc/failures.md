@@ -213,9 +213,9 @@ Met while building them (settle, integ_tf, stability body, --samples 0):
   85 C); A1's offset moves 714 uV. In A1 at 85 C and 1.62 V the PMOS
   cascode keeps only 74 mV of Vds (f1 0.966 V over d1 0.892 V), because
   the cascode gate vbpc comes from a standard pfet diode, 1.16 V under VDD
-  there (an operating point of that sample's deck, run by hand). The mend
+  there (an operating point of that sample's deck, run outside signoff). The mend
   is a vbpc that tracks the folding source's own drop, not VDD less a
-  standard device's Vgs. Tried by hand on the same deck, not adopted yet:
+  standard device's Vgs. Tried on the same deck outside signoff, not adopted yet:
   a 4x wider diode (w = 8) lifts f1 to 1.03 V and A1's move to 267 uV; a
   narrow lvt diode drops f1 to 0.91 V and is worse.
 
@@ -454,7 +454,7 @@ DRC of the script's output (`make -C layout drc`) or in signoff's LVS
 ## the front end's repairs (the shared design review, L1, L3, L4, L5, L9, L10)
 
 Met while mending opamp2s and pgia (signoff sim with --samples 0 unless a
-sample is named; "scratch" runs are copies of a bench's deck run by hand
+sample is named; "scratch" runs are copies of a bench's deck run outside signoff
 with one device changed, not kept):
 
 - **A1/A2's PMOS cascode in triode at 1.62 V** (review L1(b); first cut:
