@@ -161,7 +161,7 @@ already under the row; the row's further 0.1 % in the same direction
 the layout's difference (74.1 dB). Every other term is inside the
 architecture's budget (quantisation 97 dB, kT/C 79 dB, front end 83 dB).
 The same integ1 block run on integ1's schematic instead (no extraction,
-the bias, clkgen and integ2 of the tt run, run by hand outside signoff at
+the bias, clkgen and integ2 of the tt run, run outside signoff at
 tt) gives +231 ppm (Cs) and -11 ppm (Cdac): the difference comes with the
 layout's extracted parasitics, not with the schematic. The DAC path changes only together with the
 transistor circuit, so nothing here changes it; the ways out are those of

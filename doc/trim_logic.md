@@ -115,7 +115,7 @@ second reset in the middle of a search. `tb/logic.sh` runs it twice: on the
 RTL, and on the netlist that Yosys maps to the kit's sky130_fd_sc_hd cells
 (the kit's functional cell models with unit delays; the mapped netlist
 before placement, made by the bench itself). It prints `reset_x = N`, the
-output bits read X or Z in both runs together. Checked once by hand: with
+output bits read X or Z in both runs together. Checked once, outside the bench: with
 CODE's reset left out of the RTL, both runs read 1128 X bits.
 
 `tb/logic.sh` runs the search bench and both reset runs (signoff's command
@@ -155,7 +155,7 @@ mV: ties of half a step); reset_x = 0. The model ran with its own
 defaults: noise on, seed 1. The trim's direction, checked against the model: its
 own optimum for +1.234 mV is code 103 and for -2.468 mV code 177 (a
 positive offset is cancelled by a lower code), so a higher TRIM adds
-positive offset at the input, as the search assumes. The same compiled bench run by hand (`vvp` with
+positive offset at the input, as the search assumes. The same compiled bench run outside signoff (`vvp` with
 a plusarg) gave failures = 0 with `+seed=7`, with `+noise_off`, with
 `+cmp_vos_mv=20` (comparator offset 20 mV; worst in-range residual
 27.5 uV) and with `+trim_step_uv=45` (a 45 uV step: the range is then
